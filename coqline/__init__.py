@@ -1,0 +1,73 @@
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KITS = ("sky130A", "ihp-sg13g2")
+DRAWN_KITS = ("sky130A",)
+KIT_FOLDER = Path(__file__).parent / "kits"
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    family: str
+    vdd: float
+    grid: float
+    models: str
+    layers: dict
+    labels: dict
+    pins: dict
+    devices: dict
+    rules: dict = field(repr=False)
+
+    def rule(self, name):
+        return self.rules[name]["value"]
+
+    def layer(self, name):
+        return tuple(self.layers[name])
+
+    def device(self, kind):
+        if kind not in self.devices:
+            raise KitError(f"{self.name} has no device {kind!r}; it has {', '.join(sorted(self.devices))}")
+        return self.devices[kind]
+
+    def snap(self, value):
+        return round(round(value / self.grid) * self.grid, 6)
+
+    def model_library(self):
+        return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), self.name, self.models)
+
+
+def kit(name):
+    known = ", ".join(KITS)
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}; the known kits are {known}")
+    if name not in DRAWN_KITS:
+        raise KitError(f"kit {name!r} has no kit data yet; the kits with data are {', '.join(DRAWN_KITS)} (known: {known})")
+    return load(KIT_FOLDER / f"{name}.toml", name)
+
+
+def load(path, name=None):
+    known = ", ".join(KITS)
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"kit file {path} can't be read ({error}); the known kits are {known}") from None
+    needed = ("name", "family", "vdd", "grid", "models", "layers", "labels", "pins", "devices", "rules")
+    missing = [key for key in needed if key not in data]
+    if missing:
+        raise KitError(f"kit file {path} lacks {', '.join(missing)}; the known kits are {known}")
+    if name is not None and data["name"] != name:
+        raise KitError(f"kit file {path} is for {data['name']!r}, not {name!r}; the known kits are {known}")
+    for key, entry in data["rules"].items():
+        if not isinstance(entry, dict) or not isinstance(entry.get("value"), (int, float)) or not entry.get("rule"):
+            raise KitError(f"kit file {path}: rule {key} needs a value and the rule's name; the known kits are {known}")
+    for key, pair in {**data["layers"], **data["labels"], **data["pins"]}.items():
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(n, int) and 0 <= n < 65536 for n in pair)):
+            raise KitError(f"kit file {path}: layer {key} must be [layer, datatype]; the known kits are {known}")
+    return Kit(**{key: data[key] for key in needed})

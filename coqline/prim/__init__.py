@@ -1,0 +1,224 @@
+import math
+from fractions import Fraction
+
+from coqline import KitError
+from coqline.layout import Cell, Device
+from coqline.prim import row
+
+
+class RequestError(ValueError):
+    pass
+
+
+def _check_size(k, kind, w, l, fingers):
+    device = k.device(kind)
+    for name, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise RequestError(f"{name} must be a positive number of um, not {value!r}")
+    if w < device["w_min"] or l < device["l_min"]:
+        raise RequestError(f"{device['model']} needs w >= {device['w_min']} and l >= {device['l_min']} um, not w={w} l={l}")
+    for name, value in (("w", w), ("l", l)):
+        if abs(k.snap(value) - value) > 1e-9:
+            raise RequestError(f"{name} = {value} is off the {k.grid} um grid")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise RequestError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    return device
+
+
+def _pins(cell, geometry):
+    for net, boxes in geometry.tracks.items():
+        cell.pin(net, "met2", boxes[0])
+
+
+def mos(k, w, l, fingers=1, kind="nfet", name=None):
+    """One multi-finger transistor with its body taps: ports D G S B."""
+    device = _check_size(k, kind, w, l, fingers)
+    cell = Cell(k, name or f"mos_{kind}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p"), ports=["D", "G", "S", "B"])
+    diffusion = ["S" if i % 2 == 0 else "D" for i in range(fingers + 1)]
+    geometry = row.draw(cell, k, kind, w, l, diffusion, ["G"] * fingers, "B")
+    _pins(cell, geometry)
+    cell.devices.append(Device("M1", device["model"], ("D", "G", "S", "B"), w, l, fingers))
+    cell.record.update(kind=kind, w=w, l=l, fingers=fingers, order=["M1"] * fingers,
+                       groups=[{"name": "M1", "box": geometry.diffusion, "tap": device["body"]}])
+    return cell
+
+
+def _units(sequence, rail, drains, gate_of):
+    """Diffusion and gate nets for units of two fingers sharing their middle (drain) strip, rail on the outer strips."""
+    diffusion, gates = [rail], []
+    for unit in sequence:
+        diffusion += [drains[unit], rail]
+        gates += [gate_of[unit]] * 2
+    return diffusion, gates
+
+
+def pair(k, w, l, fingers=8, place="ABBA", dummies=2, kind="nfet", name="pair"):
+    """Interdigitated matched pair with a common source: ports DA DB GA GB S B.
+    fingers is per device, in units of two that share a drain; dummies is the total of dummy fingers, half at each end."""
+    if isinstance(w, (tuple, list)):
+        if len(w) != 2 or w[0] != w[1]:
+            raise RequestError(f"a matched pair takes one width for both devices, not {tuple(w)}")
+        w = w[0]
+    device = _check_size(k, kind, w, l, fingers)
+    if fingers % 2:
+        raise RequestError(f"fingers per device must be even (units of two share a drain), not {fingers}")
+    if not place or set(place) - {"A", "B"} or place.count("A") != place.count("B"):
+        raise RequestError(f"place must hold A and B equally often, such as 'ABBA', not {place!r}")
+    units = fingers // 2
+    if units % place.count("A"):
+        raise RequestError(f"{fingers} fingers per device don't fill whole repeats of {place!r}")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0 or dummies % 2:
+        raise RequestError(f"dummies is the total of dummy fingers, an even number split over both ends, not {dummies!r}")
+    sequence = place * (units // place.count("A"))
+    diffusion, gates = _units(sequence, "S", {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"})
+    side = dummies // 2
+    diffusion = ["S"] * side + diffusion + ["S"] * side
+    gates = ["S"] * side + gates + ["S"] * side
+    cell = Cell(k, name, ports=["DA", "DB", "GA", "GB", "S", "B"])
+    geometry = row.draw(cell, k, kind, w, l, diffusion, gates, "B")
+    _pins(cell, geometry)
+    model = device["model"]
+    cell.devices += [Device("MA", model, ("DA", "GA", "S", "B"), w, l, fingers),
+                     Device("MB", model, ("DB", "GB", "S", "B"), w, l, fingers)]
+    if dummies:
+        cell.devices.append(Device("MDUM", model, ("S", "S", "S", "B"), w, l, dummies))
+    order = ["D"] * side + [unit for unit in sequence for _ in range(2)] + ["D"] * side
+    cell.record.update(kind=kind, w=w, l=l, fingers=fingers, place=place, dummies=dummies, order=order,
+                       groups=[{"name": "pair", "box": geometry.diffusion, "tap": device["body"]}])
+    cell.geometry = geometry
+    return cell
+
+
+def symmetric(counts):
+    """A sequence of the labels 'A' and 'B' whose halves mirror each other, so both share one centroid.
+    Where both counts are odd there is no such row, so every count is doubled."""
+    a, b = counts
+    if a % 2 and b % 2:
+        a, b = 2 * a, 2 * b
+    half = []
+    half_a, half_b = a // 2, b // 2
+    for index in range(half_a + half_b):
+        # spread the rarer label evenly through the half
+        want_a = round((index + 1) * half_a / (half_a + half_b)) - half.count("A")
+        half.append("A" if want_a > 0 else "B")
+    centre = "A" * (a % 2) + "B" * (b % 2)
+    return "".join(half) + centre + "".join(reversed(half))
+
+
+def mirror(k, ratio=(1, 4), place="common_centroid", w=2.0, l=1.0, dummies=2, kind="nfet", name="mirror"):
+    """Current mirror of unit devices (two fingers each), input diode-connected: ports IN OUT and the rail
+    (VSS for nfet, VDD for pfet), which is the sources and the body."""
+    if place != "common_centroid":
+        raise RequestError(f"mirror place must be 'common_centroid', not {place!r}")
+    try:
+        a, b = (int(part) for part in ratio)
+        exact = all(int(part) == part for part in ratio) and len(ratio) == 2
+    except (TypeError, ValueError):
+        exact = False
+    if not exact or a < 1 or b < 1:
+        raise RequestError(f"ratio must be two whole numbers of units, each at least 1, not {ratio!r}")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0 or dummies % 2:
+        raise RequestError(f"dummies is the total of dummy fingers, an even number, not {dummies!r}")
+    device = _check_size(k, kind, w, l, 2)
+    rail = "VSS" if kind == "nfet" else "VDD"
+    sequence = symmetric((a, b))
+    diffusion, gates = _units(sequence, rail, {"A": "IN", "B": "OUT"}, {"A": "IN", "B": "IN"})
+    side = dummies // 2
+    diffusion = [rail] * side + diffusion + [rail] * side
+    gates = [rail] * side + gates + [rail] * side
+    cell = Cell(k, name, ports=["IN", "OUT", rail])
+    geometry = row.draw(cell, k, kind, w, l, diffusion, gates, rail)
+    _pins(cell, geometry)
+    scale = Fraction(sequence.count("A"), a)
+    model = device["model"]
+    cell.devices += [Device("MIN", model, ("IN", "IN", rail, rail), w, l, 2 * sequence.count("A")),
+                     Device("MOUT", model, ("OUT", "IN", rail, rail), w, l, 2 * sequence.count("B"))]
+    if dummies:
+        cell.devices.append(Device("MDUM", model, (rail, rail, rail, rail), w, l, dummies))
+    order = ["D"] * side + [unit for unit in sequence for _ in range(2)] + ["D"] * side
+    cell.record.update(kind=kind, w=w, l=l, ratio=(a, b), units_per_ratio=int(scale), sequence=sequence, order=order,
+                       groups=[{"name": "mirror", "box": geometry.diffusion, "tap": device["body"]}])
+    cell.geometry = geometry
+    return cell
+
+
+def guard_ring(k, around, tap="p", net=None, space=1.0, name=None):
+    """A closed tap ring in diffusion, li and met1 around a cell. A p ring joins the inner body net (default B, else
+    VSS) with a met1 strap at each body strap of the inner row; an n ring sits in its own n-well ring on net VDD."""
+    if tap not in ("p", "n"):
+        raise RequestError(f"tap must be 'p' or 'n', not {tap!r}")
+    if isinstance(space, bool) or not isinstance(space, (int, float)) or space < 0.5:
+        raise RequestError(f"space must be at least 0.5 um, not {space!r}")
+    if net is None:
+        net = ("B" if "B" in around.ports else "VSS") if tap == "p" else "VDD"
+    cell = Cell(k, name or f"{around.name}_ring", ports=list(around.ports) + ([] if net in around.ports else [net]))
+    cell.place(around)
+    cell.pins += around.pins
+    cell.devices += around.devices
+    cell.rings += around.rings
+    x0, y0, x1, y1 = around.bbox()
+    contact = k.rule("licon_size")
+    width = contact + 2 * k.rule("tap_enclose_licon_end")
+    inner = (k.snap(x0 - space), k.snap(y0 - space), k.snap(x1 + space), k.snap(y1 + space))
+    outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
+    implant = "psdm" if tap == "p" else "nsdm"
+    enclose = k.rule("implant_enclose_diff")
+    sides = [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+             (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
+    for side in sides:
+        cell.rect("tap", *side)
+    cell.rect(implant, outer[0] - enclose, outer[1] - enclose, outer[2] + enclose, inner[1] + enclose)
+    cell.rect(implant, outer[0] - enclose, inner[3] - enclose, outer[2] + enclose, outer[3] + enclose)
+    cell.rect(implant, outer[0] - enclose, inner[1] + enclose, inner[0] + enclose, inner[3] - enclose)
+    cell.rect(implant, inner[2] - enclose, inner[1] + enclose, outer[2] + enclose, inner[3] - enclose)
+    if tap == "n":
+        well = k.rule("nwell_enclose_ntap")
+        ring_well = max(width + 2 * well, k.rule("nwell_width"))
+        pad = (ring_well - width) / 2
+        for side in ((outer[0] - pad, outer[1] - pad, outer[2] + pad, outer[1] - pad + ring_well),
+                     (outer[0] - pad, outer[3] + pad - ring_well, outer[2] + pad, outer[3] + pad),
+                     (outer[0] - pad, outer[1] - pad, outer[0] - pad + ring_well, outer[3] + pad),
+                     (outer[2] + pad - ring_well, outer[1] - pad, outer[2] + pad, outer[3] + pad)):
+            cell.rect("nwell", *side)
+    _ring_contacts(cell, k, inner, outer)
+    strapped = []
+    if tap == "p" and net in around.ports:
+        for left, right, bottom in getattr(getattr(around, "geometry", None), "body_strap", []):
+            cell.rect("met1", left, outer[1] + 0.1, right, bottom + 0.3)
+            strapped.append((left, right))
+    if net not in around.ports:
+        mid = (outer[0] + outer[2]) / 2
+        cell.pin(net, "met1", (mid - 0.5, outer[1] + 0.06, mid + 0.5, inner[1] - 0.06))
+    cell.rings.append({"tap": tap, "net": net, "inner": inner, "outer": outer, "around": around.name,
+                       "strapped": strapped})
+    cell.record = dict(around.record, ring={"tap": tap, "net": net})
+    return cell
+
+
+def _ring_contacts(cell, k, inner, outer):
+    contact, space = k.rule("licon_size"), k.rule("licon_space")
+    mcon, mspace = k.rule("mcon_size"), k.rule("mcon_space")
+    li_margin = k.rule("li_enclose_licon_end")
+    metal_margin = k.rule("met1_enclose_mcon_end")
+    width = outer[2] - inner[2]
+    middle = width / 2
+    # li and met1 rings follow the diffusion ring's centre line
+    li_half = contact / 2 + li_margin
+    m_half = mcon / 2 + metal_margin
+    centre = (outer[0] + middle, outer[1] + middle, outer[2] - middle, outer[3] - middle)
+    for half, layer in ((li_half, "li"), (m_half, "met1")):
+        cell.rect(layer, centre[0] - half, centre[1] - half, centre[2] + half, centre[1] + half)
+        cell.rect(layer, centre[0] - half, centre[3] - half, centre[2] + half, centre[3] + half)
+        cell.rect(layer, centre[0] - half, centre[1] + half, centre[0] + half, centre[3] - half)
+        cell.rect(layer, centre[2] - half, centre[1] + half, centre[2] + half, centre[3] - half)
+    for size, gap, layer in ((contact, space, "licon"), (mcon, mspace, "mcon")):
+        horizontal = row._column(centre[0] - size / 2, centre[2] + size / 2, size, gap,
+                                 row._count(centre[2] - centre[0] + size, size, gap))
+        for x in horizontal:
+            for y in (centre[1], centre[3]):
+                cell.rect(layer, x, y - size / 2, x + size, y + size / 2)
+        low, high = centre[1] + size / 2 + gap, centre[3] - size / 2 - gap
+        vertical = row._column(low, high, size, gap, row._count(high - low, size, gap))
+        for y in vertical:
+            for x in (centre[0], centre[2]):
+                cell.rect(layer, x - size / 2, y, x + size / 2, y + size)

@@ -1,0 +1,3 @@
+name = "sky130A"
+[layers
+diff = [65, 20]

@@ -1,0 +1,57 @@
+import pytest
+
+from coqline import prim, sim
+from conftest import ROOT
+
+GDS_PROBE = "print error_pct\nlet gds_out = @m.xdut.xmout.msky130_fd_pr__nfet_01v8[gds]\nprint gds_out"
+
+
+def mirror_netlist(k, tmp_path, ratio=(1, 4)):
+    _, spice = prim.mirror(k, ratio=ratio, w=2.0, l=1.0).write(tmp_path / "cell")
+    return spice
+
+
+def test_mirror_error_against_output_conductance(k, tmp_path):
+    netlist = mirror_netlist(k, tmp_path)
+    deck = ROOT / "benches/prim/mirror.sp"
+    level = sim.run(k, deck, [netlist], tmp_path / "level", replace={"print error_pct": GDS_PROBE},
+                    wanted=["error_pct", "ratio", "gds_out"])
+    assert level["error_pct"] < 0.05
+    step = 0.05
+    raised = sim.run(k, deck, [netlist], tmp_path / "raised", replace={"dvout=0": f"dvout={step}"},
+                     wanted=["error_pct", "ratio"])
+    hand = 100 * level["gds_out"] * step / (4 * 20e-6)
+    assert raised["ratio"] > 4
+    assert raised["error_pct"] == pytest.approx(hand, rel=0.15)
+
+
+def test_mirror_bench_sees_a_swapped_mirror(k, tmp_path):
+    figures = sim.run(k, ROOT / "benches/prim/mirror.sp", [mirror_netlist(k, tmp_path, (4, 1))], tmp_path / "run",
+                      wanted=["error_pct"])
+    assert figures["error_pct"] == pytest.approx(93.75, abs=0.5)
+
+
+def test_pair_bench_prints_a_small_offset_without_mismatch(k, tmp_path):
+    _, spice = prim.pair(k, 2.0, 0.5).write(tmp_path / "cell")
+    figures = sim.run(k, ROOT / "benches/prim/pair.sp", [spice], tmp_path / "run", wanted=["vos_mv"])
+    assert abs(figures["vos_mv"]) < 0.01
+
+
+@pytest.mark.parametrize("text", ["error_pct = banana\n", "error_pct = nan\n", "ratio = 1.0e+\n"])
+def test_garbled_figure_fails(text):
+    with pytest.raises(sim.SimulationError):
+        sim.values(text)
+
+
+def test_figures_are_read(k):
+    assert sim.values("noise\nratio = 4.001e+00\n  error_pct = 2.5e-02\n") == {"ratio": 4.001, "error_pct": 0.025}
+
+
+def test_missing_figure_or_failed_run_fails(k, tmp_path):
+    netlist = mirror_netlist(k, tmp_path)
+    with pytest.raises(sim.SimulationError, match="printed no"):
+        sim.run(k, ROOT / "benches/prim/mirror.sp", [netlist], tmp_path / "a", wanted=["absent"])
+    with pytest.raises(sim.SimulationError, match="failed"):
+        sim.run(k, ROOT / "benches/prim/mirror.sp", [netlist], tmp_path / "b", replace={"xdut in out 0 mirror": "xdut in out 0 nomirror"})
+    with pytest.raises(sim.SimulationError, match="not in the deck"):
+        sim.run(k, ROOT / "benches/prim/mirror.sp", [netlist], tmp_path / "c", replace={"absent text": ""})

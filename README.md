@@ -1,0 +1,51 @@
+# coqline
+
+coqline draws, nets and verifies the front end of a pulsed time-of-flight LADAR receiver on two open PDKs,
+SKY130 (sky130A, 1.8 V) and IHP SG13G2 (ihp-sg13g2, 1.2 V). Every layout is drawn with gdstk by the project's own
+generators from one data file per kit, and every schematic netlist is written from the request, never read back
+from the layout. This release holds the kit data of sky130A and its matched primitives (transistor, matched pair,
+current mirror and guard ring). The charge amplifier and the discriminator are not built yet. What is still open is
+listed in `signoff/pending`.
+
+## Set-up
+
+On a machine with the tools below, two commands do all the set-up. The first builds the sky130A primitives from
+source (it makes a virtual environment in `.venv` and installs the package with pip first), the second runs the tests.
+
+    make KIT=sky130A prim
+    make test
+
+The cells are written to `build/sky130A/prim/CELL/CELL.{gds,spice,json}`. `make KIT=sky130A signoff` runs the
+sign-off of the primitives, and `make KIT=sky130A rings` runs the guard-ring check on the ringed cells.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| Python 3.11 with gdstk, numpy, scipy, spicelib, jinja2, klayout and pytest | drawing, netlists, the ring check and the tests (from PyPI) |
+| ngspice 45 | benches and the tests that simulate |
+| `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen), extraction and the specification's rows over corners and mismatch |
+| Magic 8.3, netgen, KLayout 0.30 | called by `signoff` |
+| the sky130A kit in `$PDK_ROOT` | models, rule decks and layer maps |
+
+`signoff` is not part of this repository, and the project needs it. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is not a sign-off.
+
+The specification is the set of locked limits files in `signoff/*.limits.toml`. They are copies that must not be
+edited. When `signoff run` reports that the lock changed, they are copied again with
+`rsync -rl --exclude pending ../shared/lock/ .`.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `coqline/kits/` | one TOML file per kit: layers, design rules (each with the rule name that the decks print), devices, supply |
+| `coqline/prim/` | the primitives, all drawn by one row drawer (`row.py`) and one ring drawer |
+| `coqline/check/` | the guard-ring check, which reads the rings that a cell's record says were drawn |
+| `benches/` | ngspice decks for each block, with a title line, fed from `{vdd}`, printing `name = value` |
+| `signoff/` | a configuration per design and kit, the locked limits and the pending list |
+| `tests/` | pytest; `tests/cases/` holds the project's own inputs |
+| `doc/` | the reference manual: primitives and the design review |
+
+CI runs `bash .ci/run`, which installs what it needs, runs the tests, builds every cell from source, runs
+`signoff run` on every configuration and prints the pending list.
