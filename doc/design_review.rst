@@ -1,0 +1,148 @@
+Design review
+=============
+
+The table below holds the findings of the plan's design review (DR1 to DR21 in "Design review of the architecture") and their status in this project. The fix is the one now in the plan, and the last column names the test or run that covers the finding. Only the sky130A primitives mos, pair, mirror and guard_ring are built so far, so most covering tests are named with the part of the work that will add it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covered by
+   * - DR1
+     - With R_H returned to a replica diode (330 to 670 Ohm with 10 pF), the impedance of VB2 adds to R_H below 300 MHz. The flat transimpedance rises to 6.7 to 12 kOhm, the -3 dB point falls to 14 to 47 MHz and recovery takes 31 ns.
+     - serious
+     - A2 is a differential pair with VB2 as its second input, so the impedance of VB2 is common mode and VB2 only has to be quiet.
+     - The bandwidth_high_gain row and a sizing test of Z(VB2) and of SH to OUT, added with the ctia sizing code and schematic on sky130A. The baseline_recovery row comes with the ctia pulse benches.
+   * - DR2
+     - Compensating low gain by the switch's series resistance puts a zero at 1/(2 pi R_on C_group) that lifts \|f Z_pre\| by 8 dB or more. With 1.4 kOhm the peaking reached 34 dB and the gain ratio fell to 4.
+     - serious
+     - The switch no longer compensates the loop. It is an NMOS sized from the low-gain rows (DR21), and its capacitance at IN is counted in C_T.
+     - The stability_high_gain row, added with the ctia sizing code, and the stability_low_gain and gain_ratio rows at every corner, added with the ctia pulse benches.
+   * - DR3
+     - A current-reuse stack fed by a current source needs 1.73 to 1.89 V at ss and 85 C, more than 1.62 V. A single NMOS input on ihp-sg13g2 needs 4.9 pF of C_T for 50 mS at 2.4 mA and gives 32 nA.
+     - serious
+     - A current-reuse pair on both kits without a tail source. The PMOS gate is AC-coupled from IN and biased from a replica of IBIAS.
+     - The supply_current and noise rows at ss_hot and an operating-point test of the pair's saturation margins at every corner, added with the ctia sizing code on sky130A and again with the ctia on ihp-sg13g2.
+   * - DR4
+     - A BASE replica of the OUT baseline carries its own V_T mismatch times A2's gain, 7 to 22 mV sigma against a threshold of 3 to 20 mV. ITH flowing into BASE shifts it by about 8 mV more.
+     - serious
+     - No BASE. The discriminator AC-couples its input to its own V_R and hangs the ladder from V_R, so a shift of V_R moves the baseline and both thresholds together.
+     - The threshold_ratio and offset_sigma rows, added with the discriminator, and a Monte Carlo figure of the input baseline against V_R, added with the Monte Carlo tool.
+   * - DR5
+     - Integrated as the noise bench integrates it, the first budget reads 32.5 nA at tt and 35 nA at ss_hot on sky130A and 40 nA on ihp-sg13g2. A2's noise is not filtered by C_H-R_H, 50 mS costs 0.75 pF of C_gg, the switch adds 0.25 pF and VB2 adds noise.
+     - serious
+     - A current-reuse gm of about 60 mS, a complex pole pair after the shaper, every term integrated by the sizing code and 10 % margin at every CI corner before layout starts.
+     - The noise_input_referred row at every corner and a pytest of the predicted noise against the schematic's .noise at tt, added with the ctia sizing code and schematic on sky130A.
+   * - DR6
+     - A2 as a plain common source at a gm/Id of 8 compresses the gain by 6 to 10 % at 39 mV on SH, so the linear range is 5 to 6 uA instead of 10 uA.
+     - serious
+     - A2 is a differential pair, which stays within 1 % of linear at 40 mV.
+     - The linear_input_high_gain row at every corner, added with the ctia pulse benches.
+   * - DR7
+     - A guard-ring check that only looks for closed rings in the GDS misses a deleted input-stage ring while the outer ring is still closed.
+     - serious
+     - The check takes the expected rings and shields from the block's own record and requires every device group to lie inside a closed ring of its tap type.
+     - The guard-ring check takes its rings from the cell's record, and its tests cover a single gap in the tap or the met1 and a missing or garbled GDS. One ring removed with the other in place and the two [[fault]] entries come with the ctia layout.
+   * - DR8
+     - With R_H opened, SH has no DC path. The operating point is singular and the bandwidth run crashes, which is no catch.
+     - minor
+     - The patched bench is run once before its entry is written. If it crashes, the entry stays pending with that reason, and nothing is added to the design for the fault's sake.
+     - The two R_H [[fault]] entries (lvs and bandwidth_high_gain), added with the ctia layout.
+   * - DR9
+     - A C_F fault written as unit_ff = 125 halves the group as well, so the ratio stays 31 and nothing fails.
+     - minor
+     - The patch halves the group-1 unit alone, which takes the ratio to about 61.
+     - The C_F [[fault]] entry, added with the ctia layout.
+   * - DR10
+     - Sized from the sheet resistance alone, four 1.41 um units give an R_H of 615 Ohm and 99 MHz at ss_hot, and an R_F of 20 narrow segments comes out 3 % high.
+     - minor (serious for narrow units)
+     - Resistors are sized from the kit's model with its end resistance and width bias, and R_H is drawn in wide units.
+     - The res_value_error row and a pytest of res_serp against a DC run, added with the passive primitives on sky130A.
+   * - DR11
+     - Corner factors of tau_H were taken from assumed tempcos. On ihp-sg13g2 rhigh moves by about -0.23 %/K within +/-25 % corners, so the cold crossing with high R and C gives tau_H x 1.6 and about 88 MHz.
+     - minor
+     - The sizing code takes spreads and tempcos from the kit's models. The crossings are run before the corners close, and each miss becomes a row or is listed (see R2-1).
+     - The bandwidth_high_gain row at ss_hot, added with the ctia sizing code, and the crossings report, added with the crossings study.
+   * - DR12
+     - The first bench plan needs about 82 transients of 200 ns at 10 ps per ctia configuration. A smaller proxy took 157 to 201 s each, about 900 CPU minutes for the two kits.
+     - serious
+     - Transients of at most 60 ns at 25 ps, both gain modes in one deck, a range search of at most five steps from the hand estimate, and a budget rewritten from the first timed extracted run.
+     - The run time of every configuration as printed by the CI script. The budget is rewritten after the first timed extracted run, which comes with the ctia layout.
+   * - DR13
+     - Next-release items on the pending list block a release.
+     - none
+     - None, by design. The list holds every part that is not built, and no release is cut before they are.
+     - The pending list, which every sign-off run reads and which stops a release while it holds an item.
+   * - DR14
+     - A plain diode-connected PMOS replica (1:24, L = 0.15 um, 100 uA) sits 0.1 to 0.3 V away from the pair's V_SD. The pair drew 2.16 mA at ss_hot and 2.69 mA at ff_cold for 2.4 mA nominal, and supply_current fails at ff_cold.
+     - serious
+     - The replica's drain follows the first-stage output node (a scaled stack replica or a servoed drain), and the sizing code prints the pair current at every corner.
+     - The supply_current row at ff_cold and an operating-point test of the pair current at every CI corner, added with the ctia sizing code and schematic on sky130A.
+   * - DR15
+     - The budget left out stages 2 and 3 of A1. A three-stage core gave 31 to 40 nA at a first sizing, with the stage-2 device as large a term as the input pair, up to 12 nA from the nulling resistor and up to 15 nA from unfiltered bias replicas.
+     - serious
+     - Stage 2 at a few millisiemens with a short, wide gate and every bias gate RC-filtered. The sizing code reads each term from its schematic's .noise contributions (23 nA at tt in the same probe).
+     - The noise_input_referred row at every corner and a pytest of each noise term against the schematic's .noise contributions, added with the ctia sizing code.
+   * - DR16
+     - A low-gain row on the peaking of \|f Z_pre\| reads 9 to 16 dB for any compensation from 2 to 200 pF, because the 7.75 pF of C_F passes the input current to the loaded output above about 70 MHz. A tenfold switched Miller capacitor made the low-gain loop slew (52 ns recovery against 5 ns).
+     - serious
+     - The low-gain loop is judged on a pulse response instead (PRE's ringing, DR18), and the switched Miller capacitor is only a fallback.
+     - The stability_low_gain and gain_ratio rows at every corner, added with the ctia pulse benches.
+   * - DR17
+     - In low gain at ss_hot with a plain Miller capacitor and stage 2 at 0.3 mA, 200 uA makes the first stage slew. C_c pulls stage 2 from 0.77 V to 0.41 V, the output stage turns off and PRE rises by 0.41 V, yet OUT still recovers in 7.8 ns.
+     - serious
+     - Indirect (cascode) compensation, or a second stage that sinks more than the Miller current (0.6 mA stayed linear to 300 uA). Low gain must stay linear up to 300 uA.
+     - The linear_input_low_gain row at every corner, added with the ctia pulse benches.
+   * - DR18
+     - With C_c = 0.55 pF low gain rings at 1.44 GHz on PRE with a 9 ns decay, while OUT still recovers in 5 ns because the pole pair removes the ringing. A row on OUT passes a loop near oscillation.
+     - serious
+     - The low-gain row is PRE's peak-to-peak from 8 to 10 ns after a 100 uA pulse, at most 0.5 % of PRE's step, and the sizing tests read the phase margin from a loop-gain analysis.
+     - The stability_low_gain row, added with the ctia pulse benches, and a Tian loop-gain test of the schematic in both modes, added with the ctia sizing code.
+   * - DR19
+     - Slow devices at 85 C and 1.62 V with low R and C gave 3.55 dB of high-gain peaking and 34 nA, while both CI corners passed because their passives move with the devices.
+     - serious
+     - The sizing holds its margins at the crossings too, and a crossing that still misses a row is kept as a row or listed.
+     - The crossings report before the corners close, added with the crossings study.
+   * - DR20
+     - The probe's stages 2 and 3 and its replicas drew 0.28, 0.39 and 0.24 mA against 0.25, 0.3 and 0.15 mA budgeted, and the core took 4.30 mA at ff_cold before A2.
+     - serious
+     - A class-A output stage, replica ratios that keep reference branches small, indirect compensation instead of more stage-2 current, and a current table rebuilt from measured branch currents at ff_cold.
+     - The supply_current row at ff_cold and a test of the sizing code's current table against an operating-point run, added with the ctia sizing code.
+   * - DR21
+     - A 300 um transmission gate as group switch measures 79 Ohm at ss_hot on both kits, because IN sits at 0.52 to 0.74 V where its PMOS half barely conducts. Reaching 20 Ohm takes a 600 um NMOS with 0.56 to 0.67 pF on IN and 28 nA at ss_hot.
+     - minor
+     - An NMOS switch whose on-resistance is chosen from the low-gain rows (80 Ohm still recovered in 4.5 ns), with its measured capacitance counted in C_T.
+     - The stability_low_gain and linear_input_low_gain rows, added with the ctia pulse benches, and the noise row, added with the ctia sizing code.
+
+Second review
+-------------
+
+A second review read the plan and the specification again. Two of its cases hold and stay open until the parts they concern are built. The tau_H factors of R2-1 were simulated on the kit's rhigh and cap_cmim models against tt at 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covered by
+   * - R2-1
+     - On ihp-sg13g2 an untrimmed tau_H moves from x 1.58 (wcs, -40 C) to x 0.60 (bcs, 85 C), while the CI corners reach only x 1.19 and x 0.80. Holding 110 MHz at the cold end takes about 0.75 ns nominal, which leaves 2 kOhm of transimpedance at the hot end and about 38 nA of noise against 30 nA in a scaling of the noise budget.
+     - serious
+     - Not built yet. The ctia on ihp-sg13g2 must hold its bandwidth and noise rows with their margins at both passive crossings. A per-process trim of R_H drawn as switched units is the candidate. After trimming only the temperature spread (x 1.16 to x 0.87) is left, and in the same scaling a 1.02 ns tau_H gives 110 MHz cold and 28 nA hot.
+     - Benches at -40 C with wcs and at 85 C with bcs, added with the ctia on ihp-sg13g2 and run in the crossings study. The case is on the pending list until then.
+   * - R2-2
+     - No row sets the transimpedance from IN to OUT. Every ctia row is a ratio, relative to its own peak or input-referred, so the ctia and the discriminator can each pass and still fail together.
+     - serious
+     - Not built yet. A row of the project's own configuration will bound the transimpedance at OUT over corners, proposed at 15 to 40 kOhm (about 25 kOhm nominal). The upper bound keeps 10 uA within 0.4 V at OUT, and the lower bound puts V_TH1 (20 mV) at no more than 1.3 uA of input. R_U and the ITH range are sized from it.
+     - The OUT transimpedance row, added with the ctia sizing code, and a channel bench of the ctia driving the discriminator that checks DET1 and DET2, added with the discriminator.
+
+The review's third case, a new mismatch sample at every reset, does not hold for a deck that sets its seed with ``.option seed``, because ngspice seeds again when it re-reads the deck and draws the same sample. The sign-off tool writes that option into every mismatch run, and the Monte Carlo tool must do the same. A deck without it, or with only ``set rndseed``, draws a new sample at each reset.
+
+While the tau_H factors were simulated, res_xhigh_po on sky130A read 1476, 1478 and 1472 Ohm at -40, 27 and 85 C, although its model card gives about -0.25 %/K. ngspice applies a model's tc1 to a constant resistor but drops it where the value depends on v(), as it does in this model. The simulated sky130A tau_H factors are therefore x 1.29 (high) and x 0.75 (low) at every temperature, and the crossings study must say so.
