@@ -16,7 +16,7 @@ class SimulationError(RuntimeError):
 
 
 def header(k, corner="tt"):
-    """Model and corner lines for a deck. Passive corners are taken from the kit's own passive sections."""
+    """Model and corner lines for a deck, at a corner whose passives are typical."""
     try:
         process, temp, passive = CORNERS[k.family][corner]
     except KeyError:
@@ -24,9 +24,9 @@ def header(k, corner="tt"):
     library = k.model_library()
     if not library.is_file():
         raise SimulationError(f"model library {library} is missing")
-    lines = [f".lib {library} {process}"]
     if passive:
-        lines.append(f"* passives at their {passive} corner are not loaded here; the prim benches use none")
+        raise SimulationError(f"corner {corner} needs the {passive} passive models, which this runner does not load")
+    lines = [f".lib {library} {process}"]
     lines += [f".temp {temp}", f".param vdd={k.vdd * SPREAD[corner]:g}"]
     return "\n".join(lines) + "\n"
 

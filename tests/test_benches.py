@@ -55,3 +55,9 @@ def test_missing_figure_or_failed_run_fails(k, tmp_path):
         sim.run(k, ROOT / "benches/prim/mirror.sp", [netlist], tmp_path / "b", replace={"xdut in out 0 mirror": "xdut in out 0 nomirror"})
     with pytest.raises(sim.SimulationError, match="not in the deck"):
         sim.run(k, ROOT / "benches/prim/mirror.sp", [netlist], tmp_path / "c", replace={"absent text": ""})
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold", "nocorner"])
+def test_runner_refuses_corners_it_cannot_set_up(k, corner):
+    with pytest.raises(sim.SimulationError):
+        sim.header(k, corner)

@@ -5,7 +5,7 @@ import pytest
 
 from coqline import prim
 from coqline.check import rings
-from drawn import finger_nets, shapes
+from drawn import finger_nets
 
 
 def order(k, cell, tmp_path):
@@ -164,7 +164,6 @@ def test_ring_command_exit_codes(k, tmp_path, capsys):
 def test_pins_are_labelled_on_metal_in_the_top_cell(k, tmp_path):
     cell = prim.guard_ring(k, around=prim.pair(k, 2.0, 0.5), name="pair_ring")
     gds, _ = cell.write(tmp_path / cell.name)
-    found, labels = shapes(gds)
     library = gdstk.read_gds(str(gds))
     (top,) = library.top_level()
     assert {label.text for label in top.labels} == set(cell.ports)

@@ -1,7 +1,5 @@
 import math
-from fractions import Fraction
 
-from coqline import KitError
 from coqline.layout import Cell, Device
 from coqline.prim import row
 
@@ -129,14 +127,13 @@ def mirror(k, ratio=(1, 4), place="common_centroid", w=2.0, l=1.0, dummies=2, ki
     cell = Cell(k, name, ports=["IN", "OUT", rail])
     geometry = row.draw(cell, k, kind, w, l, diffusion, gates, rail)
     _pins(cell, geometry)
-    scale = Fraction(sequence.count("A"), a)
     model = device["model"]
     cell.devices += [Device("MIN", model, ("IN", "IN", rail, rail), w, l, 2 * sequence.count("A")),
                      Device("MOUT", model, ("OUT", "IN", rail, rail), w, l, 2 * sequence.count("B"))]
     if dummies:
         cell.devices.append(Device("MDUM", model, (rail, rail, rail, rail), w, l, dummies))
     order = ["D"] * side + [unit for unit in sequence for _ in range(2)] + ["D"] * side
-    cell.record.update(kind=kind, w=w, l=l, ratio=(a, b), units_per_ratio=int(scale), sequence=sequence, order=order,
+    cell.record.update(kind=kind, w=w, l=l, ratio=(a, b), units_per_ratio=sequence.count("A") // a, sequence=sequence, order=order,
                        groups=[{"name": "mirror", "box": geometry.diffusion, "tap": device["body"]}])
     cell.geometry = geometry
     return cell

@@ -36,7 +36,7 @@ def pitch(k, l):
     return round(l + strip, 6)
 
 
-def contact_stack(cell, k, x, y0, y1, bottom, top_extend=0.0):
+def contact_stack(cell, k, x, y0, y1, bottom):
     """Contacts on a diffusion or tap strip, with li and met1 over them; returns the met1 box."""
     contact, space = k.rule("licon_size"), k.rule("licon_space")
     enclosure = k.rule("tap_enclose_licon_end") if bottom == "tap" else k.rule("diff_enclose_licon_end")
@@ -60,7 +60,7 @@ def metal_half(k):
                       k.rule("via1_size") / 2 + k.rule("met1_enclose_via1"))) + 0.005
 
 
-def via1(cell, k, x, y, half_width=None):
+def via1(cell, k, x, y):
     size = k.rule("via1_size")
     cell.rect("via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
