@@ -4,10 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
-CORNERS = {
-    "sky130": {"tt": ("tt", 27, None), "ss_hot": ("ss", 85, "high"), "ff_cold": ("ff", -40, "low")},
-}
-SPREAD = {"tt": 1.0, "ss_hot": 0.9, "ff_cold": 1.1}
+# the test runner covers the typical corner only; signoff runs the others with their passive models
+CORNERS = {"sky130": {"tt": ("tt", 27)}}
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -16,18 +14,15 @@ class SimulationError(RuntimeError):
 
 
 def header(k, corner="tt"):
-    """Model and corner lines for a deck, at a corner whose passives are typical."""
+    """Model and corner lines for a deck at the typical corner."""
     try:
-        process, temp, passive = CORNERS[k.family][corner]
+        process, temp = CORNERS[k.family][corner]
     except KeyError:
-        raise SimulationError(f"no corner {corner!r} for {k.name}") from None
+        raise SimulationError(f"the test runner has no corner {corner!r} for {k.name}; only tt") from None
     library = k.model_library()
     if not library.is_file():
         raise SimulationError(f"model library {library} is missing")
-    if passive:
-        raise SimulationError(f"corner {corner} needs the {passive} passive models, which this runner does not load")
-    lines = [f".lib {library} {process}"]
-    lines += [f".temp {temp}", f".param vdd={k.vdd * SPREAD[corner]:g}"]
+    lines = [f".lib {library} {process}", f".temp {temp}", f".param vdd={k.vdd:g}"]
     return "\n".join(lines) + "\n"
 
 
