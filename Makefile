@@ -4,6 +4,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SHORT_sky130A := sky130
 SHORT_ihp-sg13g2 := sg13g2
+SOURCES := $(shell find coqline -name '*.py' -o -name '*.toml') pyproject.toml
+CELLS := build/$(KIT)/prim/cells.done
 
 .PHONY: all install prim rings signoff test clean
 
@@ -17,13 +19,17 @@ $(VENV)/ready: pyproject.toml
 
 install: $(VENV)/ready
 
-prim: install
+# one stamp per kit, so rings and signoff reuse the cells that prim drew
+$(CELLS): $(SOURCES) $(VENV)/ready
 	$(PY) -m coqline.cli prim --kit $(KIT) --out build/$(KIT)/prim
+	touch $@
 
-rings: prim
-	$(PY) -m coqline.check.rings build/$(KIT)/prim/*_ring/*_ring.gds
+prim: $(CELLS)
 
-signoff: prim
+rings: $(CELLS)
+	$(PY) -m coqline.check.rings build/$(KIT)/prim/*ring*/*ring*.gds
+
+signoff: $(CELLS)
 	signoff run signoff/prim_$(SHORT_$(KIT)).toml
 
 test: install

@@ -1,3 +1,4 @@
+import math
 import os
 import tomllib
 from dataclasses import dataclass, field
@@ -39,8 +40,21 @@ class Kit:
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 6)
 
+    def ceil(self, value):
+        return round(math.ceil(value / self.grid - 1e-6) * self.grid, 6)
+
+    def root(self):
+        """The kit's folder under PDK_ROOT."""
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise KitError(f"PDK_ROOT is not set, so the {self.name} kit can't be found")
+        folder = Path(pdk_root, self.name)
+        if not folder.is_dir():
+            raise KitError(f"PDK_ROOT is {pdk_root}, which holds no {self.name} kit")
+        return folder
+
     def model_library(self):
-        return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), self.name, self.models)
+        return self.root() / self.models
 
 
 def kit(name):

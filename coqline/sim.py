@@ -45,8 +45,7 @@ def values(text):
 
 def run(k, deck, netlists, folder, corner="tt", replace=None, wanted=()):
     """Run a bench deck on cell netlists in its own folder, one thread; returns the printed figures."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    models = header(k, corner)
     text = Path(deck).read_text()
     for old, new in (replace or {}).items():
         if old not in text:
@@ -55,7 +54,9 @@ def run(k, deck, netlists, folder, corner="tt", replace=None, wanted=()):
     title, _, body = text.partition("\n")
     body = re.sub(r"(?im)^\.end\s*$", "", body)
     cells = "".join(Path(netlist).read_text() for netlist in netlists)
-    (folder / "run.sp").write_text(f"{title}\n{header(k, corner)}{cells}{body}\n.end\n")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(f"{title}\n{models}{cells}{body}\n.end\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
     env = dict(os.environ, PDK=k.name)
     try:

@@ -146,3 +146,40 @@ A second review read the plan and the specification again. Two of its cases hold
 The review's third case, a new mismatch sample at every reset, does not hold for a deck that sets its seed with ``.option seed``, because ngspice seeds again when it re-reads the deck and draws the same sample. The sign-off tool writes that option into every mismatch run, and the Monte Carlo tool must do the same. A deck without it, or with only ``set rndseed``, draws a new sample at each reset.
 
 While the tau_H factors were simulated, res_xhigh_po on sky130A read 1476, 1478 and 1472 Ohm at -40, 27 and 85 C, although its model card gives about -0.25 %/K. ngspice applies a model's tc1 to a constant resistor but drops it where the value depends on v(), as it does in this model. The simulated sky130A tau_H factors are therefore x 1.29 (high) and x 0.75 (low) at every temperature, and the crossings study must say so.
+
+Held-out primitive cases
+------------------------
+
+Primitive variants that the tests and configurations did not draw were built through the project's own calls and run through signoff's drc, lvs and pex on sky130 and through the ring check. Four cases failed, and each is now repaired and guarded by a signed-off cell or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covered by
+   * - R3-1
+     - ``mirror(k, ratio=(3, 5), w=1.5, l=0.8)`` failed LU.2 in Magic at nine places, because a row had body taps at its two ends only, so any row longer than about 30 um failed.
+     - serious
+     - Every row has a contacted tap strip along its whole length below the diffusion, joined to the end columns, and a second strip above the gate pads for fingers wider than 14.48 um. A finger wider than 28.41 um is refused. The strip is uniform along the row, so a common-centroid row keeps its centroid.
+     - The signed-off cell mirror_long, and tests that read the largest distance from diffusion to a tap contact back from the GDS for rows just under and just over 30 um, for the widest finger, and for the long mirror with its centroid.
+   * - R3-2
+     - ``guard_ring(k, around=mirror(k, ratio=(1, 8), w=1.0, l=0.5, kind='pfet'), tap='n')`` failed nwell.2a in KLayout and Magic, because the ring's own well sat closer than 1.27 um to the mirror's well.
+     - serious
+     - An n ring around PMOS rows shares their well, drawn across the whole ring, and is on their body net and strapped to them. Around any other cell the ring keeps its own well ring and grows its space until that well is 1.27 um from the inner wells and 0.34 um from n diffusion.
+     - The signed-off cell mirror_pfet_nring, and a test that checks the merged n-well for nwell.2a around PMOS, NMOS, mixed and p-ringed cells.
+   * - R3-3
+     - Two pairs of different sizes placed in one cell under the default name "pair" wrote one cell "pair", so the second instance became a copy of the first. A ring named like its inner cell wrote two cells of one name.
+     - serious
+     - Default names are made from the request. ``cell.write`` walks every cell under the top cell and fails with LayoutError, naming both requests, when two different cells share a name. Identical cells of one name are written once.
+     - Tests that read two different pairs back from the GDS with their own widths, that expect the clash to fail (in both orders) and the ring named like its cell to fail, each writing nothing.
+   * - R3-4
+     - ``mirror(k, ratio=(3, 4), w=3.405, l=0.325)`` drew licon and mcon of 0.165 and 0.175 um and via1 of 0.145 and 0.155 um, because a cut centred on a half grid step was snapped edge by edge with round-half-even. It was found by a random draw of sixteen requests, of which fifteen were clean.
+     - serious
+     - Every cut is drawn by ``Cell.cut`` from a lower-left corner on the grid with its exact size, columns of cuts start on the grid step below their centre, and gate pads are centred on the grid.
+     - The signed-off cell mirror_halfgrid, and a sweep of widths (0.425 to 3.405 um) and lengths (0.155 to 1.005 um) of odd grid steps that reads every licon, mcon and via1 back at its rule size on mos, pair, mirror and an n-ringed mirror.
+
+Two random draws through the same calls, of 60 and 150 requests over mos, pair, mirror and rings (seeds 7 and 11, widths up to 28 um and lengths up to 5 um, requests that the calls refuse left out), passed signoff's drc and lvs on all 53 and 135 cells drawn. They were a score, run once outside CI, and gate nothing.

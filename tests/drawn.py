@@ -1,4 +1,5 @@
 import gdstk
+import numpy as np
 
 
 def shapes(gds):
@@ -33,3 +34,27 @@ def finger_nets(gds, k):
 
     strips = [net(x) for x in centres]
     return [(strips[i], strips[i + 1]) for i in range(len(gates))], gates, diff
+
+
+def farthest_from_taps(gds, k, body):
+    """The largest distance (um) from any point of the device diffusion to the nearest contact on a tap of the body
+    type ('p' or 'n'), sampled on a 0.05 um grid; the contacts count because Magic measures LU.2 from them."""
+    found, _ = shapes(gds)
+    implant = found.get(k.layer("psdm" if body == "p" else "nsdm"), [])
+    taps = found.get(k.layer("tap"), [])
+    contacts = np.array([box for box in found.get(k.layer("licon"), [])
+                         if any(_inside(box, tap) for tap in taps) and any(_inside(box, region) for region in implant)])
+    if not len(contacts):
+        raise AssertionError(f"{gds} has no contact on a {body} tap")
+    worst = 0.0
+    for x0, y0, x1, y1 in found[k.layer("diff")]:
+        xs, ys = np.meshgrid(np.append(np.arange(x0, x1, 0.05), x1), np.append(np.arange(y0, y1, 0.05), y1))
+        points = np.column_stack([xs.ravel(), ys.ravel()])
+        dx = np.maximum(np.maximum(contacts[:, 0] - points[:, :1], points[:, :1] - contacts[:, 2]), 0)
+        dy = np.maximum(np.maximum(contacts[:, 1] - points[:, 1:], points[:, 1:] - contacts[:, 3]), 0)
+        worst = max(worst, float(np.hypot(dx, dy).min(axis=1).max()))
+    return worst
+
+
+def _inside(box, region):
+    return box[0] >= region[0] - 1e-6 and box[1] >= region[1] - 1e-6 and box[2] <= region[2] + 1e-6 and box[3] <= region[3] + 1e-6

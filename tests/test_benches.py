@@ -1,5 +1,7 @@
 import pytest
 
+import coqline
+
 from coqline import prim, sim
 from conftest import ROOT
 
@@ -7,7 +9,7 @@ GDS_PROBE = "print error_pct\nlet gds_out = @m.xdut.xmout.msky130_fd_pr__nfet_01
 
 
 def mirror_netlist(k, tmp_path, ratio=(1, 4)):
-    _, spice = prim.mirror(k, ratio=ratio, w=2.0, l=1.0).write(tmp_path / "cell")
+    _, spice = prim.mirror(k, ratio=ratio, w=2.0, l=1.0, name="mirror").write(tmp_path / "cell")
     return spice
 
 
@@ -32,7 +34,7 @@ def test_mirror_bench_sees_a_swapped_mirror(k, tmp_path):
 
 
 def test_pair_bench_prints_a_small_offset_without_mismatch(k, tmp_path):
-    _, spice = prim.pair(k, 2.0, 0.5).write(tmp_path / "cell")
+    _, spice = prim.pair(k, 2.0, 0.5, name="pair").write(tmp_path / "cell")
     figures = sim.run(k, ROOT / "benches/prim/pair.sp", [spice], tmp_path / "run", wanted=["vos_mv"])
     assert abs(figures["vos_mv"]) < 0.01
 
@@ -55,6 +57,14 @@ def test_missing_figure_or_failed_run_fails(k, tmp_path):
         sim.run(k, ROOT / "benches/prim/mirror.sp", [netlist], tmp_path / "b", replace={"xdut in out 0 mirror": "xdut in out 0 nomirror"})
     with pytest.raises(sim.SimulationError, match="not in the deck"):
         sim.run(k, ROOT / "benches/prim/mirror.sp", [netlist], tmp_path / "c", replace={"absent text": ""})
+
+
+def test_run_without_pdk_root_fails_and_writes_nothing(k, tmp_path, monkeypatch):
+    netlist = mirror_netlist(k, tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(coqline.KitError, match="PDK_ROOT"):
+        sim.run(k, ROOT / "benches/prim/mirror.sp", [netlist], tmp_path / "run", wanted=["error_pct"])
+    assert not (tmp_path / "run").exists()
 
 
 @pytest.mark.parametrize("corner", ["ss_hot", "ff_cold", "nocorner"])

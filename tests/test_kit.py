@@ -1,5 +1,3 @@
-import os
-
 import pytest
 
 import coqline
@@ -16,8 +14,8 @@ def test_sky130A_loads(k):
 
 
 def test_rules_cite_names_the_decks_print(k):
-    deck = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.tech")
-    text = open(deck).read() + open(deck.replace("magic/sky130A.tech", "klayout/drc/sky130A_mr.drc")).read()
+    tech = k.root() / "libs.tech"
+    text = (tech / "magic/sky130A.tech").read_text() + (tech / "klayout/drc/sky130A_mr.drc").read_text()
     missing = [entry["rule"] for entry in k.rules.values() if entry["rule"] not in text and not entry.get("source")]
     assert not missing, f"rule names found in neither deck: {missing}"
 
@@ -48,3 +46,13 @@ def test_garbled_kit_file_fails(case, tmp_path, monkeypatch):
 def test_kit_file_of_another_kit_is_refused():
     with pytest.raises(coqline.KitError, match="not 'ihp-sg13g2'"):
         coqline.load(coqline.KIT_FOLDER / "sky130A.toml", "ihp-sg13g2")
+
+
+@pytest.mark.parametrize("value", [None, "", "nofolder"])
+def test_missing_pdk_root_names_it(k, tmp_path, monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / value) if value else "")
+    with pytest.raises(coqline.KitError, match="PDK_ROOT"):
+        k.model_library()

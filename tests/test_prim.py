@@ -41,7 +41,8 @@ def test_pair_refuses_bad_requests(k, arguments):
         prim.pair(k, 2.0, 0.5, **arguments)
 
 
-@pytest.mark.parametrize("w, l", [(0.3, 0.5), (1.0, 0.1), (-1.0, 0.5), (1.0, 0.0), (1.0, float("nan")), (1.0001, 0.5)])
+@pytest.mark.parametrize("w, l", [(0.3, 0.5), (1.0, 0.1), (-1.0, 0.5), (1.0, 0.0), (1.0, float("nan")), (1.0001, 0.5),
+                                  (0.415, 0.5), (1.0, 0.145), (1.0, 100.005)])
 def test_mos_refuses_sizes_outside_the_kit(k, w, l, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(prim.RequestError):

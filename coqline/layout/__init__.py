@@ -17,6 +17,10 @@ X{{ device.name }} {{ device.nets | join(' ') }} {{ device.model }} W={{ '%g' % 
 )
 
 
+class LayoutError(ValueError):
+    pass
+
+
 @dataclass
 class Pin:
     name: str
@@ -46,6 +50,7 @@ class Cell:
 
     def __post_init__(self):
         self.gds = gdstk.Cell(self.name)
+        self.placed = []
 
     def rect(self, layer, x0, y0, x1, y1):
         snap = self.kit.snap
@@ -56,13 +61,21 @@ class Cell:
         self.gds.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=datatype))
         return box
 
+    def cut(self, layer, x0, y0, size):
+        """A square contact or via of exactly its size, its lower-left corner snapped to the grid."""
+        x0, y0 = self.kit.snap(x0), self.kit.snap(y0)
+        return self.rect(layer, x0, y0, x0 + size, y0 + size)
+
     def pin(self, name, layer, box):
         if name not in self.ports:
             raise ValueError(f"{self.name}: pin {name} is not a port ({' '.join(self.ports)})")
         self.pins.append(Pin(name, layer, tuple(box)))
 
     def place(self, other, x=0.0, y=0.0):
+        if not isinstance(other, Cell):
+            raise LayoutError(f"{self.name}: only a drawn cell can be placed, not {other!r}")
         self.gds.add(gdstk.Reference(other.gds, (self.kit.snap(x), self.kit.snap(y))))
+        self.placed.append(other)
 
     def bbox(self):
         low, high = self.gds.bounding_box()
@@ -93,11 +106,59 @@ class Cell:
         missing = [port for port in self.ports if port not in {pin.name for pin in self.pins}]
         if missing:
             raise ValueError(f"{self.name}: ports without a pin: {' '.join(missing)}")
+        top = self.top()
+        cells = unique_cells(top, self)
         folder.mkdir(parents=True, exist_ok=True)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        top = self.top()
-        library.add(top, *top.dependencies(True))
+        library.add(*cells)
         library.write_gds(folder / f"{self.name}.gds")
         (folder / f"{self.name}.spice").write_text(self.spice())
         (folder / f"{self.name}.json").write_text(json.dumps(self.describe(), indent=1) + "\n")
         return folder / f"{self.name}.gds", folder / f"{self.name}.spice"
+
+
+def _shapes(gds):
+    """Everything a gdstk cell draws, by value, with its references by name."""
+    polygons = sorted((p.layer, p.datatype, tuple(map(tuple, p.points.round(6).tolist()))) for p in gds.polygons)
+    labels = sorted((t.text, t.layer, t.texttype, tuple(t.origin)) for t in gds.labels)
+    references = sorted((r.cell.name, tuple(r.origin), r.rotation, r.magnification, r.x_reflection) for r in gds.references)
+    return polygons, labels, references
+
+
+def _requests(cell):
+    """Each gdstk cell under a coqline cell, with a short account of the request that drew it."""
+    request = ", ".join(f"{key}={value}" for key, value in cell.record.items() if not isinstance(value, (list, dict)))
+    found = {id(cell.gds): f"{cell.name} ({request})"}
+    for child in cell.placed:
+        for key, text in _requests(child).items():
+            found.setdefault(key, text)
+    return found
+
+
+def _tree(gds):
+    """A gdstk cell and every cell under it; gdstk's own dependencies() keeps one cell of each name."""
+    found, waiting = [], [gds]
+    while waiting:
+        current = waiting.pop()
+        if any(current is seen for seen in found):
+            continue
+        found.append(current)
+        waiting += [reference.cell for reference in current.references]
+    return found
+
+
+def unique_cells(top, cell):
+    """The top cell and every cell under it, once each; two different cells under one name fail, because the GDS
+    keeps one of them and every instance of the other silently becomes a copy of it."""
+    requests = _requests(cell)
+    requests[id(top)] = f"{cell.name} (the top cell)"
+    kept = {}
+    for gds in _tree(top):
+        if gds.name not in kept:
+            kept[gds.name] = gds
+            continue
+        first = kept[gds.name]
+        if first is not gds and _shapes(first) != _shapes(gds):
+            raise LayoutError(f"two different cells are named {gds.name!r}: {requests.get(id(first), 'a cell')} and "
+                              f"{requests.get(id(gds), 'a cell')}; give one of them another name")
+    return list(kept.values())

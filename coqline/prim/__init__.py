@@ -13,14 +13,22 @@ def _check_size(k, kind, w, l, fingers):
     for name, value in (("w", w), ("l", l)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise RequestError(f"{name} must be a positive number of um, not {value!r}")
-    if w < device["w_min"] or l < device["l_min"]:
-        raise RequestError(f"{device['model']} needs w >= {device['w_min']} and l >= {device['l_min']} um, not w={w} l={l}")
+    if w < device["w_min"] or not device["l_min"] <= l <= device["l_max"]:
+        raise RequestError(f"{device['model']} needs w >= {device['w_min']} and l from {device['l_min']} to "
+                           f"{device['l_max']} um, not w={w} l={l}")
     for name, value in (("w", w), ("l", l)):
         if abs(k.snap(value) - value) > 1e-9:
             raise RequestError(f"{name} = {value} is off the {k.grid} um grid")
+    if w > row.widest(k):
+        raise RequestError(f"a finger of w = {w} um can't keep its diffusion within {k.rules['latchup_tap_distance']['rule']} "
+                           f"of the row's taps; use fingers of at most {row.widest(k)} um")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise RequestError(f"fingers must be a whole number of at least 1, not {fingers!r}")
     return device
+
+
+def _name(*parts):
+    return "_".join(map(str, parts)).replace(".", "p")
 
 
 def _pins(cell, geometry):
@@ -31,13 +39,14 @@ def _pins(cell, geometry):
 def mos(k, w, l, fingers=1, kind="nfet", name=None):
     """One multi-finger transistor with its body taps: ports D G S B."""
     device = _check_size(k, kind, w, l, fingers)
-    cell = Cell(k, name or f"mos_{kind}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p"), ports=["D", "G", "S", "B"])
+    cell = Cell(k, name or _name("mos", kind, f"w{w:g}", f"l{l:g}", f"f{fingers}"), ports=["D", "G", "S", "B"])
     diffusion = ["S" if i % 2 == 0 else "D" for i in range(fingers + 1)]
     geometry = row.draw(cell, k, kind, w, l, diffusion, ["G"] * fingers, "B")
     _pins(cell, geometry)
     cell.devices.append(Device("M1", device["model"], ("D", "G", "S", "B"), w, l, fingers))
     cell.record.update(kind=kind, w=w, l=l, fingers=fingers, order=["M1"] * fingers,
                        groups=[{"name": "M1", "box": geometry.diffusion, "tap": device["body"]}])
+    cell.geometry = geometry
     return cell
 
 
@@ -50,7 +59,7 @@ def _units(sequence, rail, drains, gate_of):
     return diffusion, gates
 
 
-def pair(k, w, l, fingers=8, place="ABBA", dummies=2, kind="nfet", name="pair"):
+def pair(k, w, l, fingers=8, place="ABBA", dummies=2, kind="nfet", name=None):
     """Interdigitated matched pair with a common source: ports DA DB GA GB S B.
     fingers is per device, in units of two that share a drain; dummies is the total of dummy fingers, half at each end."""
     if isinstance(w, (tuple, list)):
@@ -72,6 +81,7 @@ def pair(k, w, l, fingers=8, place="ABBA", dummies=2, kind="nfet", name="pair"):
     side = dummies // 2
     diffusion = ["S"] * side + diffusion + ["S"] * side
     gates = ["S"] * side + gates + ["S"] * side
+    name = name or _name("pair", kind, f"w{w:g}", f"l{l:g}", f"f{fingers}", place, f"d{dummies}")
     cell = Cell(k, name, ports=["DA", "DB", "GA", "GB", "S", "B"])
     geometry = row.draw(cell, k, kind, w, l, diffusion, gates, "B")
     _pins(cell, geometry)
@@ -103,7 +113,7 @@ def symmetric(counts):
     return "".join(half) + centre + "".join(reversed(half))
 
 
-def mirror(k, ratio=(1, 4), place="common_centroid", w=2.0, l=1.0, dummies=2, kind="nfet", name="mirror"):
+def mirror(k, ratio=(1, 4), place="common_centroid", w=2.0, l=1.0, dummies=2, kind="nfet", name=None):
     """Current mirror of unit devices (two fingers each), input diode-connected: ports IN OUT and the rail
     (VSS for nfet, VDD for pfet), which is the sources and the body."""
     if place != "common_centroid":
@@ -124,6 +134,7 @@ def mirror(k, ratio=(1, 4), place="common_centroid", w=2.0, l=1.0, dummies=2, ki
     side = dummies // 2
     diffusion = [rail] * side + diffusion + [rail] * side
     gates = [rail] * side + gates + [rail] * side
+    name = name or _name("mirror", kind, f"{a}x{b}", f"w{w:g}", f"l{l:g}", f"d{dummies}")
     cell = Cell(k, name, ports=["IN", "OUT", rail])
     geometry = row.draw(cell, k, kind, w, l, diffusion, gates, rail)
     _pins(cell, geometry)
@@ -139,23 +150,57 @@ def mirror(k, ratio=(1, 4), place="common_centroid", w=2.0, l=1.0, dummies=2, ki
     return cell
 
 
+def _body(cell):
+    """The tap type that every device group of a cell has, or None where they differ or none is recorded."""
+    kinds = {group.get("tap") for group in cell.record.get("groups", [])}
+    return kinds.pop() if len(kinds) == 1 else None
+
+
 def guard_ring(k, around, tap="p", net=None, space=1.0, name=None):
-    """A closed tap ring in diffusion, li and met1 around a cell. A p ring joins the inner body net (default B, else
-    VSS) with a met1 strap at each body strap of the inner row; an n ring sits in its own n-well ring on net VDD."""
+    """A closed tap ring in diffusion, li and met1 around a cell. A ring of the inner devices' own tap type is on
+    their body net (B, else the rail) and strapped in met1 to the inner body taps; a p ring around anything else is
+    on VSS and an n ring on VDD, each with a pin of its own. An n ring around cells that are all PMOS shares their
+    n-well; around anything else its own well ring keeps the well spacing, and space grows where it must."""
+    if not isinstance(around, Cell):
+        raise RequestError(f"around must be a drawn cell, not {around!r}")
     if tap not in ("p", "n"):
         raise RequestError(f"tap must be 'p' or 'n', not {tap!r}")
-    if isinstance(space, bool) or not isinstance(space, (int, float)) or space < 0.5:
+    if isinstance(space, bool) or not isinstance(space, (int, float)) or not math.isfinite(space) or space < 0.5:
         raise RequestError(f"space must be at least 0.5 um, not {space!r}")
-    if net is None:
-        net = ("B" if "B" in around.ports else "VSS") if tap == "p" else "VDD"
-    cell = Cell(k, name or f"{around.name}_ring", ports=list(around.ports) + ([] if net in around.ports else [net]))
+    rail = "VSS" if tap == "p" else "VDD"
+    inside = getattr(around, "geometry", None)
+    body_net = inside.body_net if inside is not None and inside.body_tap == tap else None
+    net = net or body_net or rail
+    if not isinstance(net, str) or not net.isidentifier():
+        raise RequestError(f"net must be a plain net name, not {net!r}")
+    strap = net == body_net
+    if net in around.ports and not strap:
+        raise RequestError(f"a {tap} ring on {net} would need joining to {net} inside {around.name}, which only its "
+                           f"{tap} body taps can do; give the ring a net of its own")
+
+    x0, y0, x1, y1 = around.bbox()
+    width = k.rule("licon_size") + 2 * k.rule("tap_enclose_licon_end")
+    well = k.rule("nwell_enclose_ntap")
+    ring_well = max(width + 2 * well, k.rule("nwell_width"))
+    pad = (ring_well - width) / 2
+    wells = around.gds.get_polygons(layer=k.layer("nwell")[0], datatype=k.layer("nwell")[1]) if tap == "n" else []
+    pmos_only = _body(around) == "n" and not any(ring["tap"] == "p" for ring in around.rings)
+    shared = tap == "n" and pmos_only and bool(wells) and strap
+    if tap == "n" and not shared:
+        # the ring's well reaches pad inside the ring, so clear the inner wells and n diffusion from there
+        wanted = k.rule("nwell_space_ndiff") + pad
+        if wells:
+            (wx0, wy0), (wx1, wy1) = gdstk_box(wells)
+            margin = min(wx0 - x0, wy0 - y0, x1 - wx1, y1 - wy1)
+            wanted = max(wanted, k.rule("nwell_space") + pad - margin)
+        space = max(space, k.ceil(wanted))
+
+    cell = Cell(k, name or _name(around.name, f"{tap}ring", net, f"s{space:g}"),
+                ports=list(around.ports) + ([] if net in around.ports else [net]))
     cell.place(around)
     cell.pins += around.pins
     cell.devices += around.devices
     cell.rings += around.rings
-    x0, y0, x1, y1 = around.bbox()
-    contact = k.rule("licon_size")
-    width = contact + 2 * k.rule("tap_enclose_licon_end")
     inner = (k.snap(x0 - space), k.snap(y0 - space), k.snap(x1 + space), k.snap(y1 + space))
     outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
     implant = "psdm" if tap == "p" else "nsdm"
@@ -168,28 +213,36 @@ def guard_ring(k, around, tap="p", net=None, space=1.0, name=None):
     cell.rect(implant, outer[0] - enclose, inner[3] - enclose, outer[2] + enclose, outer[3] + enclose)
     cell.rect(implant, outer[0] - enclose, inner[1] + enclose, inner[0] + enclose, inner[3] - enclose)
     cell.rect(implant, inner[2] - enclose, inner[1] + enclose, outer[2] + enclose, inner[3] - enclose)
-    if tap == "n":
-        well = k.rule("nwell_enclose_ntap")
-        ring_well = max(width + 2 * well, k.rule("nwell_width"))
-        pad = (ring_well - width) / 2
+    if shared:
+        cell.rect("nwell", outer[0] - pad, outer[1] - pad, outer[2] + pad, outer[3] + pad)
+    elif tap == "n":
         for side in ((outer[0] - pad, outer[1] - pad, outer[2] + pad, outer[1] - pad + ring_well),
                      (outer[0] - pad, outer[3] + pad - ring_well, outer[2] + pad, outer[3] + pad),
                      (outer[0] - pad, outer[1] - pad, outer[0] - pad + ring_well, outer[3] + pad),
                      (outer[2] + pad - ring_well, outer[1] - pad, outer[2] + pad, outer[3] + pad)):
             cell.rect("nwell", *side)
-    _ring_contacts(cell, k, inner, outer)
+    centre = _ring_contacts(cell, k, inner, outer)
     strapped = []
-    if tap == "p" and net in around.ports:
-        for left, right, bottom in getattr(getattr(around, "geometry", None), "body_strap", []):
+    if strap:
+        for left, right, bottom in inside.body_strap:
             cell.rect("met1", left, outer[1] + 0.1, right, bottom + 0.3)
             strapped.append((left, right))
-    if net not in around.ports:
-        mid = (outer[0] + outer[2]) / 2
+    else:
+        mid = k.snap((outer[0] + outer[2]) / 2)
         cell.pin(net, "met1", (mid - 0.5, outer[1] + 0.06, mid + 0.5, inner[1] - 0.06))
+    half = k.rule("mcon_size") / 2 + k.rule("met1_enclose_mcon_end")
+    cell.geometry = row.Geometry(body_strap=[(x - half, x + half, centre[1] - half) for x in (centre[0], centre[2])],
+                                 body_net=net, body_tap=tap)
     cell.rings.append({"tap": tap, "net": net, "inner": inner, "outer": outer, "around": around.name,
-                       "strapped": strapped})
-    cell.record = dict(around.record, ring={"tap": tap, "net": net})
+                       "strapped": strapped, "shared_well": shared})
+    cell.record = dict(around.record, ring={"tap": tap, "net": net, "space": space, "shared_well": shared})
     return cell
+
+
+def gdstk_box(polygons):
+    xs = [x for polygon in polygons for x, _ in polygon.points]
+    ys = [y for polygon in polygons for _, y in polygon.points]
+    return (min(xs), min(ys)), (max(xs), max(ys))
 
 
 def _ring_contacts(cell, k, inner, outer):
@@ -209,13 +262,14 @@ def _ring_contacts(cell, k, inner, outer):
         cell.rect(layer, centre[0] - half, centre[1] + half, centre[0] + half, centre[3] - half)
         cell.rect(layer, centre[2] - half, centre[1] + half, centre[2] + half, centre[3] - half)
     for size, gap, layer in ((contact, space, "licon"), (mcon, mspace, "mcon")):
-        horizontal = row._column(centre[0] - size / 2, centre[2] + size / 2, size, gap,
+        horizontal = row._column(k, centre[0] - size / 2, centre[2] + size / 2, size, gap,
                                  row._count(centre[2] - centre[0] + size, size, gap))
         for x in horizontal:
             for y in (centre[1], centre[3]):
-                cell.rect(layer, x, y - size / 2, x + size, y + size / 2)
+                cell.cut(layer, x, y - size / 2, size)
         low, high = centre[1] + size / 2 + gap, centre[3] - size / 2 - gap
-        vertical = row._column(low, high, size, gap, row._count(high - low, size, gap))
+        vertical = row._column(k, low, high, size, gap, row._count(high - low, size, gap))
         for y in vertical:
             for x in (centre[0], centre[2]):
-                cell.rect(layer, x - size / 2, y, x + size / 2, y + size)
+                cell.cut(layer, x - size / 2, y, size)
+    return centre

@@ -3,6 +3,10 @@ from dataclasses import dataclass, field
 
 TRACK_WIDTH = 0.30
 TRACK_SPACE = 0.30
+PAD_GAP = 0.30
+TOP_STRIP_GAP = 0.30
+# magic grows the tap contacts by 14.915 um in all for LU.2 and LU.3, so 0.1 um of the rule is kept in hand
+LATCHUP_MARGIN = 0.1
 
 
 @dataclass
@@ -14,16 +18,24 @@ class Geometry:
     tracks: dict = field(default_factory=dict)
     diffusion: tuple = ()
     box: tuple = ()
+    body_strap: list = field(default_factory=list)
+    body_net: str = ""
+    body_tap: str = ""
 
 
 def _count(span, size, space):
     return max(1, int(math.floor((span + space) / (size + space) + 1e-9)))
 
 
-def _column(span_low, span_high, size, space, count):
+def _floor(k, value):
+    return round(math.floor(value / k.grid + 1e-6) * k.grid, 6)
+
+
+def _column(k, span_low, span_high, size, space, count):
+    """Lower edges of count cuts centred in the span, the first one on the grid."""
     used = count * size + (count - 1) * space
-    start = (span_low + span_high - used) / 2
-    return [start + i * (size + space) for i in range(count)]
+    start = _floor(k, span_low + (span_high - span_low - used) / 2)
+    return [round(start + i * (size + space), 6) for i in range(count)]
 
 
 def pitch(k, l):
@@ -36,23 +48,67 @@ def pitch(k, l):
     return round(l + strip, 6)
 
 
+def _tap_gap(k):
+    return max(k.rule("diff_space"), 2 * k.rule("implant_enclose_diff")) + 0.03
+
+
+def _tap_width(k):
+    return k.rule("licon_size") + 2 * k.rule("tap_enclose_licon_end")
+
+
+def _gates_top(k, w):
+    """Top of the gate pads' li above a row of width w."""
+    return w + PAD_GAP + k.rule("licon_size") + k.rule("li_enclose_licon_end")
+
+
+def latchup_reach(k):
+    return k.rule("latchup_tap_distance") - LATCHUP_MARGIN
+
+
+def _bottom_reach(k):
+    """Height of diffusion that the strip below a row keeps within reach of its contacts."""
+    return latchup_reach(k) - _tap_gap(k) - k.rule("tap_enclose_licon_end")
+
+
+def _top_strip_low(k, w):
+    return _gates_top(k, w) + TOP_STRIP_GAP
+
+
+def widest(k):
+    """The widest finger whose diffusion the tap strips below and above the row still keep within reach."""
+    over = _top_strip_low(k, 0.0) + k.rule("tap_enclose_licon_end") - latchup_reach(k)
+    return _floor(k, _bottom_reach(k) - over)
+
+
 def contact_stack(cell, k, x, y0, y1, bottom):
     """Contacts on a diffusion or tap strip, with li and met1 over them; returns the met1 box."""
     contact, space = k.rule("licon_size"), k.rule("licon_space")
     enclosure = k.rule("tap_enclose_licon_end") if bottom == "tap" else k.rule("diff_enclose_licon_end")
     count = _count(y1 - y0 - 2 * enclosure, contact, space)
-    ys = _column(y0, y1, contact, space, count)
+    ys = _column(k, y0, y1, contact, space, count)
     for y in ys:
-        cell.rect("licon", x - contact / 2, y, x + contact / 2, y + contact)
+        cell.cut("licon", x - contact / 2, y, contact)
     li_low, li_high = ys[0] - k.rule("li_enclose_licon_end"), ys[-1] + contact + k.rule("li_enclose_licon_end")
-    li_half = max(k.rule("li_width"), k.rule("li_area") / (li_high - li_low) + 0.01) / 2 + 0.01
+    li_half = k.ceil(max(k.rule("li_width"), k.rule("li_area") / (li_high - li_low) + 0.01) / 2 + 0.01)
     cell.rect("li", x - li_half, li_low, x + li_half, li_high)
     mcon, mspace = k.rule("mcon_size"), k.rule("mcon_space")
-    mys = _column(li_low, li_high, mcon, mspace, _count(li_high - li_low, mcon, mspace))
+    mys = _column(k, li_low, li_high, mcon, mspace, _count(li_high - li_low, mcon, mspace))
     for y in mys:
-        cell.rect("mcon", x - mcon / 2, y, x + mcon / 2, y + mcon)
+        cell.cut("mcon", x - mcon / 2, y, mcon)
     half = metal_half(k)
     return (x - half, mys[0] - k.rule("met1_enclose_mcon_end"), x + half, mys[-1] + mcon + k.rule("met1_enclose_mcon_end"))
+
+
+def tap_strip(cell, k, left, right, y):
+    """Contacts along a horizontal tap strip centred on y, between two tap columns at x = left and right, with an
+    li bar that joins the columns' li."""
+    contact, space = k.rule("licon_size"), k.rule("licon_space")
+    low, high = left + contact / 2 + space, right - contact / 2 - space
+    if high - low >= contact:
+        for x in _column(k, low, high, contact, space, _count(high - low, contact, space)):
+            cell.cut("licon", x, y - contact / 2, contact)
+    half = contact / 2 + k.rule("li_enclose_licon_end")
+    cell.rect("li", left, y - half, right, y + half)
 
 
 def metal_half(k):
@@ -62,13 +118,48 @@ def metal_half(k):
 
 def via1(cell, k, x, y):
     size = k.rule("via1_size")
-    cell.rect("via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    cell.cut("via1", x - size / 2, y - size / 2, size)
+
+
+def _frame(cell, k, device, length, w):
+    """Body taps around a row: a column at each end and a strip below, and a strip above where the finger is too
+    wide for the lower strip alone to keep every point of the diffusion within the latch-up distance."""
+    gap, width = _tap_gap(k), _tap_width(k)
+    enclose = k.rule("implant_enclose_diff")
+    middle = gap / 2
+    bottom = (-gap - width, -gap)
+    top = None
+    if w > _bottom_reach(k):
+        low = _top_strip_low(k, w)
+        top = (low, low + width)
+        if top[0] + k.rule("tap_enclose_licon_end") - latchup_reach(k) > _bottom_reach(k) + 1e-9:
+            raise ValueError(f"a finger {w} um wide is beyond the reach of the row's taps ({widest(k)} um at most)")
+    column_top = top[1] if top else w
+    left = (-gap - width, bottom[0], -gap, column_top)
+    right = (length + gap, bottom[0], length + gap + width, column_top)
+    strips = [(left[0], bottom[0], right[2], bottom[1])] + ([(left[0], top[0], right[2], top[1])] if top else [])
+    for box in [left, right] + strips:
+        cell.rect("tap", *box)
+
+    # implants abut the row's own at half the gap
+    implant = device["tap_implant"]
+    cell.rect(device["implant"], -middle, -middle, length + middle, w + enclose)
+    cell.rect(implant, left[0] - enclose, bottom[0] - enclose, -middle, column_top + enclose)
+    cell.rect(implant, length + middle, bottom[0] - enclose, right[2] + enclose, column_top + enclose)
+    cell.rect(implant, -middle, bottom[0] - enclose, length + middle, -middle)
+    if top:
+        cell.rect(implant, -middle, top[0] - enclose, length + middle, top[1] + enclose)
+    if device["well"]:
+        well = k.rule("nwell_enclose_ntap")
+        cell.rect(device["well"], left[0] - well, bottom[0] - well, right[2] + well, column_top + well)
+    return left, right, strips
 
 
 def draw(cell, k, kind, w, l, diffusion, gates, body):
     """One row of fingers: diffusion[i] and diffusion[i + 1] are the ends of finger i, whose gate net is gates[i].
-    Body taps close both ends. Gate nets run on met2 tracks above the row, diffusion and body nets below it,
-    and a net that is on both sides is joined at the right end by a met1 jumper."""
+    Body taps close both ends and run along the row below it (and above it for wide fingers). Gate nets run on met2
+    tracks above the row, diffusion and body nets below it, and a net that is on both sides is joined at the right
+    end by a met1 jumper."""
     device = k.device(kind)
     if len(diffusion) != len(gates) + 1 or not gates:
         raise ValueError("a row needs one more diffusion net than gates, and at least one gate")
@@ -76,62 +167,48 @@ def draw(cell, k, kind, w, l, diffusion, gates, body):
     row_pitch = pitch(k, l)
     strip = round(row_pitch - l, 6)
     contact = k.rule("licon_size")
-    length = len(gates) * l + len(diffusion) * strip
+    length = round(len(gates) * l + len(diffusion) * strip, 6)
     geometry.diffusion = (0.0, 0.0, length, w)
     cell.rect("diff", 0, 0, length, w)
+    left_tap, right_tap, strips = _frame(cell, k, device, length, w)
+    geometry.taps = [left_tap, right_tap] + strips
 
-    # implants and well
-    tap_gap = max(k.rule("diff_space"), 2 * k.rule("implant_enclose_diff")) + 0.03
-    tap_width = contact + 2 * k.rule("tap_enclose_licon_end")
-    enclose = k.rule("implant_enclose_diff")
-    left_tap = (-tap_gap - tap_width, 0.0, -tap_gap, w)
-    right_tap = (length + tap_gap, 0.0, length + tap_gap + tap_width, w)
-    middle = tap_gap / 2
-    low, high = -enclose, w + enclose
-    cell.rect(device["implant"], -middle, low, length + middle, high)
-    cell.rect(device["tap_implant"], left_tap[0] - enclose, low, -middle, high)
-    cell.rect(device["tap_implant"], length + middle, low, right_tap[2] + enclose, high)
-    if device["well"]:
-        well = k.rule("nwell_enclose_pdiff")
-        extra = max(0.0, (k.rule("nwell_width") - (w + 2 * well)) / 2)
-        cell.rect(device["well"], left_tap[0] - well, -well - extra, right_tap[2] + well, w + well + extra)
-    for tap in (left_tap, right_tap):
-        cell.rect("tap", *tap)
-        geometry.taps.append(tap)
-
-    # fingers
-    pad_low = w + 0.30
+    # fingers, each pad contact on the grid even where l is an odd number of grid steps
+    pad_low = w + PAD_GAP
     poly_end = -k.rule("poly_extend_gate")
     pad_half = contact / 2 + k.rule("poly_enclose_licon_end")
     enclose_poly = k.rule("poly_enclose_licon")
     metal_gate = []
     for index, net in enumerate(gates):
-        x0 = (index + 1) * strip + index * l
-        centre = x0 + l / 2
+        x0 = round((index + 1) * strip + index * l, 6)
+        centre = round(x0 + _floor(k, (l - contact) / 2) + contact / 2, 6)
         cell.rect("poly", x0, poly_end, x0 + l, pad_low - enclose_poly)
         cell.rect("poly", centre - pad_half, pad_low - enclose_poly, centre + pad_half, pad_low + contact + enclose_poly)
-        cell.rect("licon", centre - contact / 2, pad_low, centre + contact / 2, pad_low + contact)
+        cell.cut("licon", centre - contact / 2, pad_low, contact)
         li = contact / 2 + k.rule("li_enclose_licon_end")
         cell.rect("li", centre - li, pad_low - k.rule("li_enclose_licon_end"), centre + li, pad_low + contact + li - contact / 2)
-        cell.rect("mcon", centre - contact / 2, pad_low, centre + contact / 2, pad_low + contact)
+        cell.cut("mcon", centre - contact / 2, pad_low, contact)
         metal_gate.append((centre, pad_low - k.rule("met1_enclose_mcon_end"), net))
         geometry.gates.append((x0, x0 + l, net))
     npc = k.rule("npc_enclose_poly_licon")
-    first, last = geometry.gates[0], geometry.gates[-1]
-    cell.rect("npc", (first[0] + first[1]) / 2 - contact / 2 - npc, pad_low - npc,
-              (last[0] + last[1]) / 2 + contact / 2 + npc, pad_low + contact + npc)
+    first, last = metal_gate[0][0], metal_gate[-1][0]
+    cell.rect("npc", first - contact / 2 - npc, pad_low - npc, last + contact / 2 + npc, pad_low + contact + npc)
 
     # diffusion strips and taps, with their met1
     metal_diffusion = []
     for index, net in enumerate(diffusion):
-        centre = index * (strip + l) + strip / 2
+        centre = round(index * (strip + l) + strip / 2, 6)
         box = contact_stack(cell, k, centre, 0.0, w, "diff")
         metal_diffusion.append((centre, box, net))
         geometry.strips.append((centre, net))
+    columns = []
     for tap in (left_tap, right_tap):
-        centre = (tap[0] + tap[2]) / 2
+        centre = round((tap[0] + tap[2]) / 2, 6)
         box = contact_stack(cell, k, centre, tap[1], tap[3], "tap")
         metal_diffusion.append((centre, box, body))
+        columns.append(centre)
+    for box in strips:
+        tap_strip(cell, k, columns[0], columns[1], round((box[1] + box[3]) / 2, 6))
 
     # tracks
     half = metal_half(k)
@@ -139,14 +216,14 @@ def draw(cell, k, kind, w, l, diffusion, gates, body):
     below = list(dict.fromkeys(net for _, _, net in metal_diffusion))
     above = list(dict.fromkeys(net for _, _, net in metal_gate))
     both = [net for net in above if net in below]
-    top_of_gates = pad_low + contact + k.rule("li_enclose_licon_end")
+    top_of_gates = _gates_top(k, w)
     y_below = {net: poly_end - TRACK_SPACE - TRACK_WIDTH / 2 - i * pitch_track for i, net in enumerate(below)}
     y_above = {net: top_of_gates + TRACK_SPACE + TRACK_WIDTH / 2 + i * pitch_track for i, net in enumerate(above)}
     x_left = left_tap[0] - half
     jumper_x = [right_tap[2] + TRACK_SPACE + half + i * pitch_track for i in range(len(both))]
     via_end = k.rule("via1_size") / 2 + k.rule("met1_enclose_via1_end")
     x_right = jumper_x[-1] + via_end if jumper_x else right_tap[2] + half
-    bottom = min(y_below.values()) - via_end
+    bottom = min(min(y_below.values()) - via_end, left_tap[1])
     for centre, box, net in metal_diffusion:
         low = bottom if net == body else y_below[net] - via_end
         cell.rect("met1", box[0], low, box[2], box[3])
@@ -162,5 +239,6 @@ def draw(cell, k, kind, w, l, diffusion, gates, body):
         box = cell.rect("met2", x_left, y - TRACK_WIDTH / 2, x_right, y + TRACK_WIDTH / 2)
         geometry.tracks.setdefault(net, []).append(box)
     geometry.box = cell.bbox()
-    geometry.body_strap = [((tap[0] + tap[2]) / 2 - half, (tap[0] + tap[2]) / 2 + half, bottom) for tap in (left_tap, right_tap)]
+    geometry.body_strap = [(centre - half, centre + half, bottom) for centre in columns]
+    geometry.body_net, geometry.body_tap = body, device["body"]
     return geometry

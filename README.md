@@ -16,7 +16,8 @@ source (it makes a virtual environment in `.venv` and installs the package with 
     make test
 
 The cells are written to `build/sky130A/prim/CELL/CELL.{gds,spice,json}`. `make KIT=sky130A signoff` runs the
-sign-off of the primitives, and `make KIT=sky130A rings` runs the guard-ring check on the ringed cells.
+sign-off of the primitives, and `make KIT=sky130A rings` runs the guard-ring check on the ringed cells. Both use the
+cells that `make prim` drew and draw them again only when a source has changed.
 
 ## Tools
 
