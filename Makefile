@@ -6,6 +6,7 @@ SHORT_sky130A := sky130
 SHORT_ihp-sg13g2 := sg13g2
 SOURCES := $(shell find coqline -name '*.py' -o -name '*.toml') pyproject.toml
 CELLS := build/$(KIT)/prim/cells.done
+RINGED := pair_ring mirror_pfet_nring res_serp
 
 .PHONY: all install prim rings signoff test clean
 
@@ -27,7 +28,7 @@ $(CELLS): $(SOURCES) $(VENV)/ready
 prim: $(CELLS)
 
 rings: $(CELLS)
-	$(PY) -m coqline.check.rings build/$(KIT)/prim/*ring*/*ring*.gds
+	$(PY) -m coqline.check.rings $(foreach cell,$(RINGED),build/$(KIT)/prim/$(cell)/$(cell).gds)
 
 signoff: $(CELLS)
 	signoff run signoff/prim_$(SHORT_$(KIT)).toml

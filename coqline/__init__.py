@@ -25,6 +25,7 @@ class Kit:
     pins: dict
     devices: dict
     rules: dict = field(repr=False)
+    capacitance: dict = field(default_factory=dict, repr=False)
 
     def rule(self, name):
         return self.rules[name]["value"]
@@ -84,4 +85,4 @@ def load(path, name=None):
     for key, pair in {**data["layers"], **data["labels"], **data["pins"]}.items():
         if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(n, int) and 0 <= n < 65536 for n in pair)):
             raise KitError(f"kit file {path}: layer {key} must be [layer, datatype]; the known kits are {known}")
-    return Kit(**{key: data[key] for key in needed})
+    return Kit(**{key: data[key] for key in needed}, capacitance=data.get("capacitance", {}))

@@ -3,7 +3,7 @@ import sys
 
 import coqline
 from coqline import prim
-from coqline.layout import LayoutError
+from coqline.layout import Cell, Device, LayoutError
 
 
 def primitive_cells(k):
@@ -18,7 +18,42 @@ def primitive_cells(k):
         prim.guard_ring(k, around=prim.mirror(k, ratio=(1, 8), w=1.0, l=0.5, kind="pfet"), tap="n",
                         name="mirror_pfet_nring"),
         prim.mirror(k, ratio=(3, 4), w=3.405, l=0.325, name="mirror_halfgrid"),
+        prim.cap_array(k, unit_ff=250, groups=(1, 30), name="cap_array"),
+        prim.res_serp(k, ohms=1e6, w=0.35, name="res_serp"),
+        shielded_gate(k),
     ]
+
+
+def shielded_gate(k):
+    """An input route as a block draws one: 100 um of met2 under its shield into the gate of an NMOS whose source
+    and body are the shield's VSS. signoff's LVS has nothing to compare in a cell without a device."""
+    guard = prim.shield(k, net="IN", length=100.0, width=0.3, space=0.5, layer="met2")
+    device = prim.mos(k, 2.0, 0.5, 4, "nfet")
+    pins = {pin.name: pin.box for pin in device.pins}
+    route = guard.record["shields"][0]["boxes"]["route"]
+    top = guard.record["shields"][0]["boxes"]["top"]
+    x = k.snap(route[2] + 2.0 - device.bbox()[0])
+    y = k.snap((route[1] + route[3]) / 2 - (pins["G"][1] + pins["G"][3]) / 2)
+    cell = Cell(k, "shield_in", ports=["IN", "D", "VSS"])
+    cell.place(guard)
+    cell.place(device, x, y)
+
+    # gate on the route's line, source and body reached by a met3 strap from the top shield
+    cell.rect("met2", route[2], route[1], x + pins["G"][0] + 1.0, route[3])
+    right = x + pins["S"][2]
+    cell.rect("met3", route[2] - 1.0, top[1], right - 0.1, top[3])
+    cell.rect("met3", right - 0.7, y + pins["B"][1] - 0.1, right - 0.1, top[3])
+    size = k.rule("via2_size")
+    for net in ("S", "B"):
+        middle = y + (pins[net][1] + pins[net][3]) / 2
+        cell.cut("via2", right - 0.5, middle - size / 2, size)
+
+    cell.pin("IN", "met2", route)
+    cell.pin("D", "met2", (x + pins["D"][0], y + pins["D"][1], x + pins["D"][2], y + pins["D"][3]))
+    cell.pin("VSS", "met3", top)
+    cell.devices.append(Device("M1", device.devices[0].model, ("D", "IN", "VSS", "VSS"), 2.0, 0.5, 4))
+    cell.record.update(added_fF=guard.record["added_fF"], shields=guard.record["shields"])
+    return cell
 
 
 def main(argv=None):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the plan's design review (DR1 to DR21 in "Design review of the architecture") and their status in this project. The fix is the one now in the plan, and the last column names the test or run that covers the finding. Only the sky130A primitives mos, pair, mirror and guard_ring are built so far, so most covering tests are named with the part of the work that will add it.
+The table below holds the findings of the plan's design review (DR1 to DR21 in "Design review of the architecture") and their status in this project. The fix is the one now in the plan, and the last column names the test or run that covers the finding. Only the sky130A primitives are built so far, so most covering tests are named with the part of the work that will add it.
 
 .. list-table::
    :header-rows: 1
@@ -61,12 +61,12 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - Sized from the sheet resistance alone, four 1.41 um units give an R_H of 615 Ohm and 99 MHz at ss_hot, and an R_F of 20 narrow segments comes out 3 % high.
      - minor (serious for narrow units)
      - Resistors are sized from the kit's model with its end resistance and width bias, and R_H is drawn in wide units.
-     - The res_value_error row and a pytest of res_serp against a DC run, added with the passive primitives on sky130A.
+     - The res_value_error row (0.031 % after extraction at tt), and tests of res_serp's predicted value against DC runs of its netlist and of the bench against a hand calculation. R_H's wide units come with the ctia.
    * - DR11
      - Corner factors of tau_H were taken from assumed tempcos. On ihp-sg13g2 rhigh moves by about -0.23 %/K within +/-25 % corners, so the cold crossing with high R and C gives tau_H x 1.6 and about 88 MHz.
      - minor
      - The sizing code takes spreads and tempcos from the kit's models. The crossings are run before the corners close, and each miss becomes a row or is listed (see R2-1).
-     - The bandwidth_high_gain row at ss_hot, added with the ctia sizing code, and the crossings report, added with the crossings study.
+     - A test of the tau_H factor read from the sky130A models by coqline.sizing.passives against DC and AC runs at ss_hot and ff_cold. The bandwidth_high_gain row at ss_hot comes with the ctia sizing code, the ihp-sg13g2 reader with that kit's primitives, and the crossings report with the crossings study.
    * - DR12
      - The first bench plan needs about 82 transients of 200 ns at 10 ps per ctia configuration. A smaller proxy took 157 to 201 s each, about 900 CPU minutes for the two kits.
      - serious
@@ -183,3 +183,33 @@ Primitive variants that the tests and configurations did not draw were built thr
      - The signed-off cell mirror_halfgrid, and a sweep of widths (0.425 to 3.405 um) and lengths (0.155 to 1.005 um) of odd grid steps that reads every licon, mcon and via1 back at its rule size on mos, pair, mirror and an n-ringed mirror.
 
 Two random draws through the same calls, of 60 and 150 requests over mos, pair, mirror and rings (seeds 7 and 11, widths up to 28 um and lengths up to 5 um, requests that the calls refuse left out), passed signoff's drc and lvs on all 53 and 135 cells drawn. They were a score, run once outside CI, and gate nothing.
+
+Passive primitives
+------------------
+
+The passive primitives on sky130A and the reader of the kit's passive models turned up three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covered by
+   * - P1
+     - The combined library that signoff loads states res_xhigh_po's body tc1 as -1.47e-3 - 5e-7 rs per K, -2.47e-3 at typical, so the real R_H is x 0.866 at 85 C and x 1.178 at -40 C from 27 C. The plan's review of the trim (T1) and its bandwidth figures use the libs.ref model's -1.47e-3 (x 0.924 and x 1.110), so the trimmed tau_H shrinks by about 13 % at 85 C, not 8 to 10 %, where noise at the hot corner already binds. ngspice drops the body's coefficient in either library.
+     - serious
+     - The sizing code takes the hand coefficient from the combined library through coqline.sizing.passives and applies it at the crossings. The plan's figures are in a document the project can't edit, so the case stands on the pending list under release:crossings.
+     - A test that reads -2.47e-3 from the combined library and its factor at -40 C. The ctia sizing code must hold its margins with it.
+   * - P2
+     - signoff's LVS fails a cell whose schematic holds no device ("the schematic holds no device"), so a shield alone can't be signed off.
+     - minor
+     - The signed-off shield cell is an input route as a block draws one, 100 um of shielded met2 into an NMOS gate whose source and body are the shield's VSS, so LVS also proves the shield is on VSS and apart from IN.
+     - The signed-off cell shield_in, and a test that extracts the shield alone and requires every piece of its metal on IN or VSS with the two apart.
+   * - P3
+     - With every trunk of the capacitor array on one side, each top trunk beside its bottom trunk, the extracted array coupled 6.4 fF between TOP1 and BOT1 and read a ratio error of 1.6 % against a limit of 1 %.
+     - serious
+     - Top wiring runs along the upper edge of each row to trunks on the left, bottom wiring along the lower edge to trunks on the right, and each track stops at its last unit. The extracted error is 0.34 to 0.44 %, most of it the 1.1 fF that TOP2 couples into BOT1 around the centre unit.
+     - The cap_group_ratio_error row at every corner.

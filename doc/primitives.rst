@@ -80,6 +80,17 @@ Calls
    * - ``prim.guard_ring(k, around=cell, tap='p', net=None, space=1.0)``
      - the inner cell's, and the ring's net where it is a new one
      - a closed ring of tap diffusion with contacts, li and met1, ``space`` um outside the inner cell
+   * - ``prim.cap_array(k, unit_ff=250, groups=(1, 30))``
+     - TOP1 BOT1 TOP2 BOT2 ... VSS
+     - common-centroid square cap_mim_m3_1 units in a ring of dummies, each group on its own pair of pins, the
+       dummies' plates on VSS
+   * - ``prim.res_serp(k, ohms=1e6, w=0.35)``
+     - P N VSS
+     - a serpentine sky130_fd_pr__res_xhigh_po of the requested typical value in a p tap ring on VSS, one
+       netlist device per segment
+   * - ``prim.shield(k, net='IN', length=100, width=0.3, space=0.5, layer='met2')``
+     - the net and VSS
+     - a straight route of the net with VSS metal ``space`` um beside it on both sides and on the metal above
 
 A ring of the inner row's own tap type (a p ring around NMOS, an n ring around PMOS) is on that row's body net
 (``B``, else the mirror's rail) and strapped in met1 to the row's end columns. A p ring around anything else is on
@@ -93,8 +104,104 @@ Requests outside the kit's device limits (sky130A: ``w >= 0.42`` and ``l`` from 
 model bins), fingers wider than the taps can reach (28.41 um), sizes off the 5 nm grid, a pair of unequal widths (in
 either order), an odd number of fingers or dummies in a pair, a ``place`` that does not hold A and B equally often,
 a mirror ratio that is not two whole numbers of at least 1, and a ring around anything that is not a drawn cell
-raise ``RequestError`` before anything is written. ``Kit.root()`` fails with ``KitError`` when ``PDK_ROOT`` is unset or holds no such kit, and the bench
-runner then writes nothing.
+raise ``RequestError`` before anything is written. ``Kit.root()`` fails with ``KitError`` when ``PDK_ROOT`` is
+unset or holds no such kit, and the bench runner then writes nothing.
+
+Capacitor array
+---------------
+
+The unit is a square of cap_mim_m3_1 whose side is set from the kit's model at tt, C = C_A (w + dw)^2 with
+C_A = 2 fF/um2 and dw = 0.15 um read from the model files by ``coqline.sizing.passives``. A 250 fF unit is
+11.03 um square, where the area term alone would give only 243 fF. Each unit sits on its own met3 plate, which
+encloses the capm by 0.14 um (capm.3) and leaves a margin on the left for the bottom plate's via2. Plates are
+1.2 um apart (capm.2b).
+
+The units of every group are placed in pairs mirrored through the centre of the array, nearest pairs first, each
+pair going to the group furthest behind its share, so every group has the array's centroid and the groups are
+interleaved. A group of odd count takes the centre unit, so at most one group may be odd. Any place left over and
+one ring around the array are dummies. For groups (1, 30) the active array is 7 by 5 with the single unit in the
+middle, and 7 by 9 with the ring.
+
+Top plates are contacted by via3 on the capm to met4 tracks along the upper edge of each row, which run left to a
+met3 trunk per net. Bottom plates drop by via2 to met2 tracks along the lower edge of the row, which run right to
+trunks on the other side. Each track stops at the last unit it serves. The first routing ran every trunk on the
+left, with each top trunk beside its bottom trunk, and the extracted array coupled 6.4 fF between TOP1 and BOT1
+(a ratio error of 1.6 %). The top and bottom wiring now never run side by side, and the coupling fell to 1.6 fF,
+which every unit carries alike. Pins are on met3 at the top of the trunks.
+
+A group that is empty, negative, not a whole number, a second odd group, a unit below 1 um (capm.1) or a unit too
+small for the tracks of its row raise ``RequestError``.
+
+The bench drives both top plates together at half the supply and reads the AC current into each bottom plate,
+held at 0 V, at 1 MHz. Both tops are driven because both groups' tops meet at one node where the array is used as
+C_F, so a group's coupling from the other group's top counts in its value. On the schematic netlist at tt the
+bench reads the model's 250.0 fF and 7500 fF, and arrays drawn wrong read what a hand calculation gives: (30, 1)
+reads 99.9 %, (2, 30) 50 % and (1, 32) 6.7 % (pytest). After extraction, C1 is 252.7 fF and the ratio error 0.39 %
+at tt, 0.34 % at ss_hot and 0.44 % at ff_cold, of which most is the 1.1 fF that TOP2 couples into BOT1 around the
+centre unit.
+
+Serpentine resistor
+-------------------
+
+The serpentine resistor is a string of straight sky130_fd_pr__res_xhigh_po segments of equal length, side by side
+at the poly.9 spacing (0.48 um) and joined end to end by met1 bridges that alternate between the top and bottom
+ends. Each segment is a complete device whose body is marked by poly_rs (66/13), with 0.19 by 2.0 um slot contacts
+(licon.1b, licon.1c) from each end of the marker. One URPM, PSDM and NPC rectangle covers the segments, and a p tap
+ring holds the substrate, which is every segment's third terminal. P and N are met2 pads over the end heads, and
+VSS is the ring's met1. The netlist holds one device per segment in series, and Magic reads each body as the length
+of its marker, so LVS compares the merged string with no bend.
+
+A segment's value is taken from the kit's model by ``coqline.sizing.passives`` at tt and 27 C, as ngspice reads it
+at zero bias: two heads of 188.2 / (w' + 1.41) Ohm and a body of 2000 (l - 0.0592) / w', where w' is w less its
+width bias and, below 0.69 um, its crowding term. The squarest layout whose length on the 5 nm grid lands within
+0.1 % of the request is drawn, or else the nearest, which must be within 1 %. Widths are the kit's five (0.35,
+0.69, 1.41, 2.85 and 5.73 um). A segment is at least one square and never shorter than 0.51 um, because Magic holds
+the body less 0.08 um at each end to 0.35 um (P+ poly.1a). A value below one such segment (3549 Ohm at 0.35 um),
+any other width, or a cell over 1 mm across raises ``RequestError``. ngspice gives the body no temperature
+coefficient, because its value depends on v(), so the value does not move with the corner's temperature.
+
+At 1 MOhm the cell is 16 segments of 8.5 um, predicted at 999,723 Ohm. The bench puts 0.1 V across it and reads
+999,694 Ohm after extraction at tt, an error of 0.031 %. In pytest a 1.1 MOhm cell reads 10.0 % on the bench and
+a 0.9 MOhm cell 10.0 %, and the predicted value of several requests is within 1 % of a DC run of the netlist.
+
+Shield
+------
+
+``prim.shield`` draws a straight route of the net with a VSS shield ``space`` um away on each side and a VSS plate
+on the metal above, which covers the route, both gaps and both side shields. Each side shield is one via wide and
+is joined to the plate by a row of vias. The record holds ``added_fF``, what the shields add to the net over the
+same route without them, and the boxes of every shield for the layout check. The figure is computed from Magic's
+nominal coefficients in the kit's ``[capacitance]`` table, as Magic extracts the route: the plate's overlap and,
+along each long edge, the sidewall coupling and the fringe up into the plate, less the fringe to the substrate
+that the side shield blocks. In pytest it agrees with ``signoff extract`` within 20 % on met1, met2 and met3 at
+several lengths, widths and spacings (within 1 % in every case tried).
+
+On met2 at 0.3 um wide the shield adds 14.9, 12.4, 10.3 and 9.6 fF per 100 um at 0.3, 0.5, 1 and 2 um spacing, so
+the ctia's input route stays under 30 fF up to about 200 um at 0.3 um spacing and 310 um at 2 um. Only met1, met2
+and met3 can be shielded. Sizes that are not positive or are off the grid, a width or space below the layer's rule
+(the wide-metal spacing included), a length too short for a via in each side shield, a layer without a metal
+above it, and a net that is not a plain name or is VSS raise ``RequestError``.
+
+signoff's LVS has nothing to compare in a cell without devices, so the signed-off cell ``shield_in`` is an input
+route as a block draws one: 100 um of met2 at 0.3 um width and 0.5 um spacing (12.4 fF added) into the gate of
+an NMOS whose source and body are the shield's VSS. A test extracts the shield alone and requires that every
+piece of its metal is on IN or VSS and that the two stay apart.
+
+Passive models
+--------------
+
+``coqline.sizing.passives.read(k, corner)`` reads the res_xhigh_po and cap_mim_m3_1 models from the files that a
+deck includes at a CI corner or a crossing (``coqline.sim.Corner``), as signoff assembles them from the kit's
+combined library. It gives a resistor's value as ngspice computes it, with the heads' temperature coefficient and
+without the body's, and separately with the body's coefficient applied as its model card states, and a MIM
+capacitor's value. In pytest an R_H of 500 Ohm (four units of 5.73 um) and a C_H of 2 pF read the same tau_H
+factors from the models as from DC and AC runs within 0.5 %: x 1.287 at ss_hot and x 0.752 at ff_cold against
+tt. With the body coefficient applied they are x 1.107 and x 0.875.
+
+The combined library that signoff loads states the body's tc1 as -1.47e-3 - 5e-7 rs per K, which is -2.47e-3 at
+the typical 2000 Ohm/sq (x 1.178 at -40 C and x 0.866 at 85 C against 27 C). The model in libs.ref states
+-1.47e-3 at typical (x 1.110 and x 0.924), and that is the figure in the plan's review of the trim (T1). The
+reader takes the combined library's, because it is the one that every signed-off run loads.
 
 Guard-ring check
 ----------------
@@ -149,8 +256,21 @@ figures are from that run on the configuration prim_sky130 (corners tt, ss_hot a
      - ``mirror(k, ratio=(3, 4), w=3.405, l=0.325)``
      - 96.6
      - 20.7
+   * - cap_array
+     - ``cap_array(k, unit_ff=250, groups=(1, 30))``
+     - 10906
+     - 531.7
+   * - res_serp
+     - ``res_serp(k, ohms=1e6, w=0.35)``, 16 segments of 8.5 um
+     - 231.3
+     - 12.3
+   * - shield_in
+     - 100 um of ``shield(k, net='IN')`` into an NMOS gate
+     - 649.6
+     - 25.9
 
-The last three guard the repairs of the held-out cases R3-1, R3-2 and R3-4 in signoff's DRC. The tap strip lies
+mirror_long, mirror_pfet_nring and mirror_halfgrid guard the repairs of the held-out cases R3-1, R3-2 and R3-4
+in signoff's DRC. The tap strip lies
 within the band of the lower met2 tracks, so it added no area to the first five cells.
 
 The mirror's ratio error at 20 uA with both drains at the diode voltage is below 1e-10 % at every corner after
@@ -158,6 +278,9 @@ extraction. Every unit is drawn alike, so at equal drain voltages only the end u
 the dummies keep them alike. The bench was checked in pytest against a hand calculation. With the output drain
 50 mV above the input, the error is ``g_ds dV / (4 I_in)`` from the output device's operating point (0.431 %
 against 0.419 % simulated at tt). Drawn the other way round (4:1), the bench reads 93.75 %.
+
+The capacitor array's group ratio error is 0.39 %, 0.34 % and 0.44 % at tt, ss_hot and ff_cold against a limit
+of 1 %, and the resistor's error 0.031 % at tt against 2 %, both in the same run.
 
 The pair's offset over 30 fixed-seed mismatch samples at tt has a sigma of 1.73 mV. With 8 um2 of gate per side,
 Pelgrom's law (sigma = sqrt(2) A_VT / sqrt(W L)) puts that at an A_VT of 3.5 mV um per device. The row is a stretch

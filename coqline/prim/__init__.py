@@ -273,3 +273,9 @@ def _ring_contacts(cell, k, inner, outer):
             for x in (centre[0], centre[2]):
                 cell.cut(layer, x - size / 2, y, size)
     return centre
+
+
+# the passive primitives import RequestError from here
+from coqline.prim.caps import cap_array  # noqa: E402
+from coqline.prim.res import res_serp  # noqa: E402
+from coqline.prim.shield import shield  # noqa: E402

@@ -1,0 +1,183 @@
+import math
+
+from coqline.layout import Cell, Device
+from coqline.prim import RequestError
+from coqline.sizing import passives
+
+MODEL = "sky130_fd_pr__cap_mim_m3_1"
+TOP_TRACK = 0.6
+BOTTOM_TRACK = 0.5
+TRUNK = 1.0
+TRUNK_SPACE = 0.4
+
+
+def unit_side(k, unit_ff):
+    """The side (um) of a square unit of unit_ff at the typical corner, from the kit model with its edge term."""
+    side = k.snap(passives.read(k, "tt").side(unit_ff * 1e-15))
+    if side < k.rule("capm_width"):
+        raise RequestError(f"a unit of {unit_ff} fF is {side} um wide, under {k.rules['capm_width']['rule']} "
+                           f"({k.rule('capm_width')} um)")
+    return side
+
+
+def placement(groups):
+    """Rows of group indices (0, 1, ...) and None for dummies: the units of every group sit in pairs mirrored
+    through the array's centre, an odd group's last unit at the centre, with one ring of dummies around."""
+    total = sum(groups)
+    odd = [index for index, count in enumerate(groups) if count % 2]
+    columns = max(1, math.ceil(math.sqrt(total)))
+    rows = max(1, math.ceil(total / columns))
+    if odd:
+        columns += 1 - columns % 2
+        rows += 1 - rows % 2
+        while (rows - 2) * columns >= total and rows > 1:
+            rows -= 2
+    grid = [[None] * columns for _ in range(rows)]
+    centre = ((columns - 1) / 2, (rows - 1) / 2)
+    cells = sorted(((x, y) for y in range(rows) for x in range(columns)),
+                   key=lambda cell: ((cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2,
+                                     math.atan2(cell[1] - centre[1], cell[0] - centre[0])))
+    left = list(groups)
+    if odd:
+        x, y = int(centre[0]), int(centre[1])
+        grid[y][x] = odd[0]
+        left[odd[0]] -= 1
+    pairs, seen = [], set()
+    for x, y in cells:
+        mate = (columns - 1 - x, rows - 1 - y)
+        if (x, y) in seen or (x, y) == mate:
+            continue
+        seen |= {(x, y), mate}
+        pairs.append(((x, y), mate))
+    for first, second in pairs:
+        # the group furthest behind its share of the pairs so far takes the next pair
+        waiting = [index for index in range(len(groups)) if left[index] >= 2]
+        if not waiting:
+            break
+        index = max(waiting, key=lambda i: (left[i] / groups[i], groups[i], -i))
+        for x, y in (first, second):
+            grid[y][x] = index
+        left[index] -= 2
+    ring = [[None] * (columns + 2)] + [[None] + line + [None] for line in grid] + [[None] * (columns + 2)]
+    return ring
+
+
+def _nets(groups):
+    nets = []
+    for index in range(len(groups)):
+        nets += [f"TOP{index + 1}", f"BOT{index + 1}"]
+    return nets + ["VSS"]
+
+
+def cap_array(k, unit_ff=250, groups=(1, 30), name=None):
+    """Common-centroid array of square cap_mim_m3_1 units with a ring of dummies: ports TOP1 BOT1 TOP2 BOT2 ... VSS.
+    Top plates join on met4 tracks along the upper edge of each row and run left to met3 trunks, bottom plates join
+    on met2 tracks along the lower edge and run right to trunks on the other side, so that no top wire runs beside
+    a bottom wire. Dummies have both plates on VSS, whose trunk is on the left."""
+    if isinstance(unit_ff, bool) or not isinstance(unit_ff, (int, float)) or not math.isfinite(unit_ff) or unit_ff <= 0:
+        raise RequestError(f"unit_ff must be a positive number of fF, not {unit_ff!r}")
+    try:
+        counts = tuple(groups)
+        exact = len(counts) >= 1 and all(not isinstance(c, bool) and int(c) == c and c >= 1 for c in counts)
+    except (TypeError, ValueError):
+        exact = False
+    if not exact:
+        raise RequestError(f"groups must be whole numbers of units, each at least 1, not {groups!r}")
+    counts = tuple(int(c) for c in counts)
+    if sum(count % 2 for count in counts) > 1:
+        raise RequestError(f"groups {counts} have more than one odd count; only one group can hold the centre unit")
+    side = unit_side(k, unit_ff)
+    models = passives.read(k, "tt")
+    grid = placement(counts)
+    nets = _nets(counts)
+
+    # unit and track geometry
+    enclose = k.rule("met3_enclose_capm")
+    margin = k.ceil(k.rule("met3_enclose_via2_end") + k.rule("via2_size") + k.rule("capm_space_via2"))
+    plate_width = margin + side + enclose
+    plate_height = side + 2 * enclose
+    pitch_x = k.ceil(plate_width + k.rule("capm_plate_space"))
+    pitch_y = k.ceil(plate_height + k.rule("capm_plate_space"))
+    top_pitch = TOP_TRACK + k.rule("met4_space")
+    bottom_pitch = BOTTOM_TRACK + 2 * k.rule("met2_space")
+    top_first = k.rule("capm_enclose_via3") + k.rule("via3_size") / 2 + 0.01
+    bottom_first = k.ceil(k.rule("met3_enclose_via2") + k.rule("via2_size") / 2)
+    most = max(len({line[c] for c in range(len(line))}) for line in grid)
+    if top_first + (most - 1) * top_pitch > side - top_first or bottom_first + (most - 1) * bottom_pitch > plate_height - bottom_first:
+        raise RequestError(f"a unit of {unit_ff} fF ({side} um) is too small for the tracks of {most} nets in a row; "
+                           "use larger units or fewer groups")
+
+    cell = Cell(k, name or "_".join(["caps", f"{unit_ff:g}fF"] + [str(c) for c in counts]).replace(".", "p"),
+                ports=nets)
+    right = len(grid[0]) * pitch_x - k.rule("capm_plate_space")
+    clear = k.ceil(k.rule("capm_plate_space") + 0.3)
+    left_nets = ["VSS"] + [net for net in nets if net.startswith("TOP")]
+    right_nets = [net for net in nets if net.startswith("BOT")]
+    trunk_x = {net: -clear - TRUNK - index * (TRUNK + TRUNK_SPACE) for index, net in enumerate(left_nets)}
+    trunk_x.update({net: right + clear + index * (TRUNK + TRUNK_SPACE) for index, net in enumerate(right_nets)})
+    reach = {net: [] for net in nets}
+    size = k.rule("via2_size")
+    for r, line in enumerate(grid):
+        y0 = r * pitch_y
+        capm_low = y0 + enclose
+        top_nets = {c: "VSS" if group is None else f"TOP{group + 1}" for c, group in enumerate(line)}
+        bottom_nets = {c: "VSS" if group is None else f"BOT{group + 1}" for c, group in enumerate(line)}
+        top_y = {net: k.snap(capm_low + side - top_first - i * top_pitch)
+                 for i, net in enumerate(dict.fromkeys(top_nets.values()))}
+        bottom_y = {net: k.snap(y0 + bottom_first + i * bottom_pitch)
+                    for i, net in enumerate(dict.fromkeys(bottom_nets.values()))}
+        for c in range(len(line)):
+            x0 = c * pitch_x
+            cell.rect("met3", x0, y0, x0 + plate_width, y0 + plate_height)
+            capm_x = x0 + margin
+            cell.rect("capm", capm_x, capm_low, capm_x + side, capm_low + side)
+            _via3_row(cell, k, capm_x + k.rule("capm_enclose_via3"), capm_x + side - k.rule("capm_enclose_via3"),
+                      top_y[top_nets[c]])
+            cell.cut("via2", x0 + k.rule("met3_enclose_via2_end"), bottom_y[bottom_nets[c]] - size / 2, size)
+
+        # each track from its trunk to the furthest unit that it serves
+        for net, y in top_y.items():
+            end = max(c for c, other in top_nets.items() if other == net) * pitch_x + plate_width
+            cell.rect("met4", trunk_x[net], y - TOP_TRACK / 2, end, y + TOP_TRACK / 2)
+            _via3_row(cell, k, trunk_x[net] + 0.15, trunk_x[net] + TRUNK - 0.15, y)
+            reach[net].append(y - TOP_TRACK / 2)
+        for net, y in bottom_y.items():
+            columns = [c for c, other in bottom_nets.items() if other == net]
+            if net in right_nets:
+                low, high = min(columns) * pitch_x, trunk_x[net] + TRUNK
+            else:
+                low, high = trunk_x[net], max(columns) * pitch_x + plate_width
+            cell.rect("met2", low, y - BOTTOM_TRACK / 2, high, y + BOTTOM_TRACK / 2)
+            for x in (trunk_x[net] + 0.15, trunk_x[net] + TRUNK - 0.15 - size):
+                cell.cut("via2", x, y - size / 2, size)
+            reach[net].append(y - BOTTOM_TRACK / 2)
+
+    # trunks and pins above the array
+    top_edge = len(grid) * pitch_y - k.rule("capm_plate_space")
+    for net, x in trunk_x.items():
+        cell.rect("met3", x, min(reach[net]) - 0.1, x + TRUNK, top_edge + 2.0)
+        cell.pin(net, "met3", (x, top_edge + 1.0, x + TRUNK, top_edge + 2.0))
+
+    units = [(group, c, r) for r, line in enumerate(grid) for c, group in enumerate(line)]
+    for index, count in enumerate(counts):
+        cell.devices.append(Device(f"C{index + 1}", MODEL, (f"TOP{index + 1}", f"BOT{index + 1}"), side, side, count))
+    dummies = sum(1 for group, _, _ in units if group is None)
+    cell.devices.append(Device("CDUM", MODEL, ("VSS", "VSS"), side, side, dummies))
+    centres = [(c * pitch_x + margin + side / 2, r * pitch_y + enclose + side / 2) for _, c, r in units]
+    cell.record.update(kind="cap_mim", unit_ff=unit_ff, side=side, groups=counts, dummies=dummies,
+                       unit_fF=round(models.capacitance(side, side) * 1e15, 3),
+                       group_fF=[round(count * models.capacitance(side, side) * 1e15, 3) for count in counts],
+                       placement=[["D" if group is None else group + 1 for group in line] for line in grid],
+                       units=[{"group": None if group is None else group + 1, "centre": centre}
+                              for (group, _, _), centre in zip(units, centres)])
+    return cell
+
+
+def _via3_row(cell, k, low, high, y):
+    """A row of via3 between x = low and high, centred on y."""
+    size, space = k.rule("via3_size"), k.rule("via3_space")
+    count = max(1, int((high - low + space) // (size + space)))
+    used = count * size + (count - 1) * space
+    start = k.snap(low + (high - low - used) / 2)
+    for i in range(count):
+        cell.cut("via3", start + i * (size + space), y - size / 2, size)

@@ -3,8 +3,9 @@
 coqline draws, nets and verifies the front end of a pulsed time-of-flight LADAR receiver on two open PDKs,
 SKY130 (sky130A, 1.8 V) and IHP SG13G2 (ihp-sg13g2, 1.2 V). Every layout is drawn with gdstk by the project's own
 generators from one data file per kit, and every schematic netlist is written from the request, never read back
-from the layout. This release holds the kit data of sky130A and its matched primitives (transistor, matched pair,
-current mirror and guard ring). The charge amplifier and the discriminator are not built yet. What is still open is
+from the layout. This release holds the kit data of sky130A, its matched primitives (transistor, matched pair,
+current mirror and guard ring) and its passive primitives (MIM capacitor array, serpentine resistor and shielded
+route). The charge amplifier and the discriminator are not built yet. What is still open is
 listed in `signoff/pending`.
 
 ## Set-up
@@ -41,7 +42,8 @@ edited. When `signoff run` reports that the lock changed, they are copied again 
 | path | contents |
 | --- | --- |
 | `coqline/kits/` | one TOML file per kit: layers, design rules (each with the rule name that the decks print), devices, supply |
-| `coqline/prim/` | the primitives, all drawn by one row drawer (`row.py`) and one ring drawer |
+| `coqline/prim/` | the primitives: transistor rows (`row.py`), rings, the capacitor array, the resistor and the shield |
+| `coqline/sizing/` | readers of the kit's models for sizing (`passives.py`: res_xhigh_po and cap_mim_m3_1 at any corner) |
 | `coqline/check/` | the guard-ring check, which reads the rings that a cell's record says were drawn |
 | `benches/` | ngspice decks for each block, with a title line, fed from `{vdd}`, printing `name = value` |
 | `signoff/` | a configuration per design and kit, the locked limits and the pending list |
