@@ -8,9 +8,9 @@ SOURCES := $(shell find coqline -name '*.py' -o -name '*.toml') pyproject.toml
 CELLS := build/$(KIT)/prim/cells.done
 RINGED := pair_ring mirror_pfet_nring res_serp
 
-.PHONY: all install prim rings signoff test clean
+.PHONY: all install prim rings ctia gmid signoff test clean
 
-all: prim
+all: prim ctia
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,8 +30,16 @@ prim: $(CELLS)
 rings: $(CELLS)
 	$(PY) -m coqline.check.rings $(foreach cell,$(RINGED),build/$(KIT)/prim/$(cell)/$(cell).gds)
 
-signoff: $(CELLS)
+ctia: $(VENV)/ready
+	$(PY) -m coqline.cli ctia --kit $(KIT) --out build/$(KIT)/ctia
+
+# the gm/Id tables are committed; this writes them again from the kit's models
+gmid: $(VENV)/ready
+	$(PY) -m coqline.sizing.gmid --kit $(KIT)
+
+signoff: $(CELLS) ctia
 	signoff run signoff/prim_$(SHORT_$(KIT)).toml
+	signoff run signoff/ctia_$(SHORT_$(KIT)).toml
 
 test: install
 	$(PY) -m pytest -q

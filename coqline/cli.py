@@ -2,7 +2,7 @@ import argparse
 import sys
 
 import coqline
-from coqline import prim
+from coqline import blocks, prim
 from coqline.layout import Cell, Device, LayoutError
 
 
@@ -56,13 +56,29 @@ def shielded_gate(k):
     return cell
 
 
+def _ctia(arguments):
+    try:
+        tia = blocks.ctia(coqline.kit(arguments.kit))
+    except (coqline.KitError, prim.RequestError) as error:
+        print(f"coqline: {error}", file=sys.stderr)
+        return 2
+    spice = tia.write(arguments.out or f"build/{arguments.kit}/ctia")
+    print(f"wrote {spice}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="coqline")
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("prim", help="draw the primitive test cells of a kit")
     build.add_argument("--kit", default="sky130A")
     build.add_argument("--out", default=None)
+    amplifier = commands.add_parser("ctia", help="net the charge amplifier of a kit from its sizing")
+    amplifier.add_argument("--kit", default="sky130A")
+    amplifier.add_argument("--out", default=None)
     arguments = parser.parse_args(argv)
+    if arguments.command == "ctia":
+        return _ctia(arguments)
     try:
         k = coqline.kit(arguments.kit)
         cells = primitive_cells(k)

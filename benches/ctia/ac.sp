@@ -1,0 +1,23 @@
+ctia bandwidth bench: upper -3 dB of the shaped transimpedance from IN to OUT in high gain, against its largest value below it
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vhg hg 0 {vdd}
+.include $ROOT/benches/ctia/trim_pins.spice
+iin 0 in dc 0 ac 1
+cp in 0 2.5p
+cl out 0 0.5p
+xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
+
+.control
+set sourcepath = ( $sourcepath $ROOT/benches/ctia )
+trim_search
+ac dec 50 1meg 10g
+trim_f3db
+let bw_mhz = trim_f3db / 1e6
+let ztop = vecmax(mag(v(out)))
+let zflat_kohm = ztop / 1000
+print bw_mhz
+print zflat_kohm
+.endc
+.end

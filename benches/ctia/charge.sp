@@ -1,0 +1,20 @@
+ctia charge collection bench: share of a 1 MHz input current taken in by the amplifier rather than left on C_P
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vhg hg 0 {vdd}
+.include $ROOT/benches/ctia/trim_pins.spice
+iin 0 in dc 0 ac 1
+vcp in cpin 0
+cp cpin 0 2.5p
+cl out 0 0.5p
+xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
+
+.control
+set sourcepath = ( $sourcepath $ROOT/benches/ctia )
+trim_search
+ac lin 1 1meg 1meg
+let cce_pct = 100 * (1 - mag(i(vcp)))
+print cce_pct
+.endc
+.end

@@ -1,0 +1,28 @@
+ctia noise bench: output noise of .noise from 10 kHz to 1 GHz over the peak output per nA of a 5 ns pulse, high gain
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vhg hg 0 {vdd}
+.include $ROOT/benches/ctia/trim_pins.spice
+* a 1 uA pulse of 5 ns with 100 ps edges, well inside the linear range
+iin 0 in dc 0 ac 1 pulse(0 1u 2n 100p 100p 4.9n 200n)
+cp in 0 2.5p
+cl out 0 0.5p
+xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
+
+.control
+set sourcepath = ( $sourcepath $ROOT/benches/ctia )
+trim_search
+noise v(out) iin dec 20 10k 1g
+* the integrated plot is the current one after noise, and its number depends on the runs before it
+let out_noise = onoise_total
+set out_noise = "$&out_noise"
+tran 25p 60n
+meas tran baseline find v(out) at=1.9n
+meas tran crest max v(out) from=2n to=30n
+let zt_kohm = (crest - baseline) / 1e-6 / 1000
+let in_rms_na = $out_noise / ((crest - baseline) / 1000)
+print zt_kohm
+print in_rms_na
+.endc
+.end

@@ -1,0 +1,19 @@
+ctia operating point bench: quiescent supply current in high gain, trimmed at 27 C first
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vhg hg 0 {vdd}
+.include $ROOT/benches/ctia/trim_pins.spice
+iin 0 in dc 0 ac 1
+cp in 0 2.5p
+cl out 0 0.5p
+xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
+
+.control
+set sourcepath = ( $sourcepath $ROOT/benches/ctia )
+trim_search
+op
+let idd_ma = -1000 * i(vdd)
+print idd_ma
+.endc
+.end

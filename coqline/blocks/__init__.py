@@ -1,0 +1,1 @@
+from coqline.blocks.tia import ctia  # noqa: F401
