@@ -205,3 +205,16 @@ def test_code_out_of_range_voids_the_run(k, netlist, tmp_path):
     replace = dict(ROOTED, **{"trim_search\n": "trim_apply 16\n"})
     with pytest.raises(sim.SimulationError, match="failed"):
         sim.run(k, CASES / "trim_search.sp", [netlist], tmp_path, replace=replace)
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_held_code_skips_the_search_and_keeps_the_corner(k, netlist, tmp_path, corner):
+    replace = dict(ROOTED)
+    replace["trim_hold_none.spice"] = "trim_hold_mid.spice"
+    figures = sim.run(k, CASES / "trim_search.sp", [netlist], tmp_path / "held", corner=corner, replace=replace,
+                      wanted=SEARCH_FIGURES)
+    found = sim.corner(k, corner)
+    assert figures["trim_code"] == 7 and figures["code_after"] == 7 and figures["trim_end"] == 0
+    assert figures["temp_after"] == pytest.approx(found.temp)
+    assert figures["vdd_after"] == pytest.approx(found.vdd)
+    assert "Doing analysis at TEMP = 27.000000" not in (tmp_path / "held" / "run.log").read_text()

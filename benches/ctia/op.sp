@@ -10,6 +10,9 @@ cl out 0 0.5p
 xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
 
 .control
+* the operating point is found by a 100 us transient from zero, because gmin and source stepping fail on this
+* circuit and ngspice's own fallback can stop before the pair's bias servo has settled
+optran 0 0 1 100n 100u 0
 set sourcepath = ( $sourcepath $ROOT/benches/ctia )
 trim_search
 op

@@ -83,8 +83,10 @@ def _number(name, value, low=0.0):
     return float(value)
 
 
-def capacitor(models, farads, most_side=40.0):
+def capacitor(models, farads, most_side=40.0, least_side=1.0):
     """A square MIM unit of the value, or m equal units where one would be wider than most_side um."""
+    if models.side(farads) < least_side:
+        raise RequestError(f"a MIM capacitor of {farads * 1e15:.4g} fF is narrower than {least_side} um (capm.1)")
     count = 1
     while models.side(farads / count) > most_side:
         count += 1
@@ -101,11 +103,12 @@ def resistor(k, ohms, w=0.35):
 
 
 def ctia(k, cp_pf=2.5, cf_ff=250, ratio=30, ch_pf=2, rh_ohm=500, sizes=None):
-    """The charge amplifier: ports IN OUT HG TRIM3..TRIM0 IBIAS VDD VSS."""
+    """The charge amplifier: ports IN OUT HG TRIM3..TRIM0 IBIAS VDD VSS. ratio is the number of C_F units that
+    low gain adds to the one of high gain."""
     cp_pf, cf_ff, ch_pf, rh_ohm = (_number(name, value) for name, value in
                                    (("cp_pf", cp_pf), ("cf_ff", cf_ff), ("ch_pf", ch_pf), ("rh_ohm", rh_ohm)))
-    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 2:
-        raise RequestError(f"ratio must be a whole number of units of at least 2, not {ratio!r}")
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+        raise RequestError(f"ratio is the low-gain group in C_F units, a whole number of at least 1, not {ratio!r}")
     if k.name != "sky130A":
         raise RequestError(f"the ctia is sized for sky130A only so far, not {k.name}")
     models = passives.read(k, "tt")
@@ -124,13 +127,13 @@ def mirror(model, unit, amps, reference=10e-6):
 
 def default_sizes(k, models, cf_ff, ratio, ch_pf, currents=None):
     n, p = k.device("nfet")["model"], k.device("pfet")["model"]
-    amps = dict(input=2.0e-3, second=0.3e-3, output=0.4e-3, a2=0.4e-3, buffer=0.2e-3, replica_ratio=22.5)
+    amps = dict(input=2.0e-3, second=0.3e-3, output=0.3e-3, a2=0.6e-3, buffer=0.2e-3, replica_ratio=22.5)
     amps.update(currents or {})
     ref_n, ref_p = Mos(n, 5, 1, 2), Mos(p, 5, 1, 4)
     input_p = Mos(p, 5, 0.15, 90)
     replica_p = Mos(p, 5, 0.15, max(1, round(input_p.m / amps["replica_ratio"])))
     unit = capacitor(models, cf_ff * 1e-15)
-    group = Cap(unit.side, ratio - 1, (ratio - 1) * unit.farads)
+    group = Cap(unit.side, ratio, ratio * unit.farads)
     return dict(
         ref=ref_n, ref_p_sink=mirror(n, ref_n, 10e-6), ref_p=ref_p,
         bias_filter=resistor(k, 100e3), bias_cap=capacitor(models, 2e-12),
@@ -141,15 +144,15 @@ def default_sizes(k, models, cf_ff, ratio, ch_pf, currents=None):
         servo_filter=resistor(k, 100e3), servo_cap=capacitor(models, 1e-12),
         servo_pair=Mos(n, 5, 1, 2), servo_load=Mos(p, 5, 1, 2), servo_tail=mirror(n, ref_n, 10e-6),
         servo_comp=capacitor(models, 2e-12),
-        second_n=Mos(n, 5, 0.15, 8), second_load=mirror(p, ref_p, amps["second"]), compensation=capacitor(models, 2e-12), compensation_resistor=resistor(k, 350, w=5.73),
+        second_n=Mos(n, 5, 0.15, 8), second_load=mirror(p, ref_p, amps["second"]), compensation=capacitor(models, 3e-12), compensation_resistor=resistor(k, 250, w=5.73),
         output_p=Mos(p, 5, 0.15, 20), output_sink=mirror(n, ref_n, amps["output"]),
         feedback_unit=unit, feedback_group=group,
         group_switch=Mos(n, 5, 0.15, 30), shunt_switch=Mos(n, 1, 0.15, 1),
         inverter_p=Mos(p, 1, 0.15, 2), inverter_n=Mos(n, 1, 0.15, 1),
         feedback_resistor=resistor(k, 1e6),
         shaper_cap=capacitor(models, ch_pf * 1e-12),
-        a2_pair=Mos(p, 5, 0.25, 90), a2_tail=mirror(p, ref_p, amps["a2"]), a2_load=Mos(n, 5, 2, 16),
+        a2_pair=Mos(p, 5, 0.25, 135), a2_tail=mirror(p, ref_p, amps["a2"]), a2_load=Mos(n, 5, 2, 24),
         buffer_n=Mos(n, 5, 0.5, 20), buffer_load=mirror(p, ref_p, amps["buffer"]),
-        buffer_feedback=resistor(k, 2.5e3, w=1.41), pole_cap=capacitor(models, 3e-12),
+        buffer_feedback=resistor(k, 2e3, w=1.41), pole_cap=capacitor(models, 3e-12),
         output_cap=capacitor(models, 0.1e-12),
     )

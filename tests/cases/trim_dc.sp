@@ -5,6 +5,7 @@ vb2 vb2 0 0.6
 vdd vdd 0 {vdd}
 .include $ROOT/benches/ctia/trim_pins.spice
 .include $ROOT/benches/ctia/trim_sky130.spice
+.include $ROOT/benches/ctia/trim_hold_none.spice
 
 .control
 set sourcepath = ( $sourcepath $ROOT/benches/ctia )

@@ -2,6 +2,7 @@ trim test circuit: the search, then the temperature, supply and code that it lea
 .include $ROOT/tests/cases/trim_band.spice
 .include $ROOT/benches/ctia/trim_pins.spice
 .include $ROOT/benches/ctia/trim_sky130.spice
+.include $ROOT/benches/ctia/trim_hold_none.spice
 
 .control
 set sourcepath = ( $sourcepath $ROOT/benches/ctia )

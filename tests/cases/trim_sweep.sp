@@ -2,6 +2,7 @@ trim test circuit: upper -3 dB frequency of every code at the deck's corner
 .include $ROOT/tests/cases/trim_band.spice
 .include $ROOT/benches/ctia/trim_pins.spice
 .include $ROOT/benches/ctia/trim_sky130.spice
+.include $ROOT/benches/ctia/trim_hold_none.spice
 
 .control
 set sourcepath = ( $sourcepath $ROOT/benches/ctia )

@@ -1,0 +1,2 @@
+* every bench searches for its trim code
+.csparam trim_held = -1

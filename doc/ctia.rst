@@ -1,0 +1,172 @@
+Charge amplifier (ctia)
+=======================
+
+The ctia is the receiver channel's amplifier: a capacitive-feedback transimpedance amplifier after Section II-A of
+"A High-Sensitivity and Low-Walk Error LADAR Receiver for Military Application", followed by a C_H-R_H
+differentiator, a second amplifier A2 and a complex pole pair. The APD's current flows into IN and is integrated on
+C_F, so the preamplifier output PRE falls by Q/C_F. C_H and R_H differentiate PRE with tau_H = R_H C_H = 1 ns,
+which removes the slow tail of R_F C_F (250 ns) and sets the recovery. A2 compares SH with VB2 and, with the pole
+pair, gives a positive pulse on OUT whose peak is about 29 kOhm times a 5 ns input current at tt. This release
+holds the schematic on sky130A. The layout, the pulse benches and the ihp-sg13g2 version are not built yet (see
+``signoff/pending``).
+
+``coqline.blocks.ctia(k, cp_pf=2.5, cf_ff=250, ratio=30, ch_pf=2, rh_ohm=500)`` returns the block, and
+``.write(folder)`` writes ``ctia.spice`` from the jinja2 template ``coqline/blocks/ctia.spice.j2`` with the sizes
+of ``coqline.blocks.tia.default_sizes``. ``make KIT=sky130A ctia`` writes ``build/sky130A/ctia/ctia.spice``. A
+value that is not positive, a ratio (the low-gain group in C_F units) that is not a whole number of at least 1, or a feedback unit narrower
+than capm.1 raises ``RequestError`` before anything is written.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - IN
+     - input
+     - detector current; current into IN gives a positive pulse on OUT
+   * - OUT
+     - output
+     - shaped pulse on its baseline (about 0.7 V on sky130A), drives 0.5 pF
+   * - HG
+     - input
+     - high gain (C_F = 250 fF) at VDD, low gain (C_F = 31 x 250 fF) at VSS
+   * - TRIM3 to TRIM0
+     - input
+     - static trim code of tau_H, set once per part at test; code 7 is nominal and code 0 the slowest
+   * - IBIAS
+     - input
+     - 10 uA reference current into the block
+   * - VDD, VSS
+     - supply
+     - 1.8 V on sky130A
+
+PRE and SH are nets of the top level of the schematic, so benches probe them as ``v(xdut.pre)`` and
+``v(xdut.sh)``.
+
+Operation
+---------
+
+The preamplifier A1 has three inverting stages. The input stage is a current-reuse pair: the NMOS MN1 (335 um,
+L = 0.25 um) under an NMOS cascode and the PMOS MP1 (450 um, L = 0.15 um) share 2.0 mA at the first-stage output
+X. MP1's gate is AC-coupled from IN by 4 pF of MIM and biased through 500 kOhm from VB1. VB1 is set by a servo
+that holds the drain of a 1:22.5 replica of MP1, fed a mirrored current, at the level of X, so the pair's current
+follows IBIAS at every corner instead of the PMOS's drain voltage (DR14). The second stage (MN2, 0.3 mA) is
+compensated by 2 pF with 350 Ohm in series from its output Y into the cascode node (indirect compensation), and the
+class-A output stage (MP3 with a 0.4 mA sink) drives PRE, C_H and the feedback network. C_F is one 250 fF MIM unit
+and the low-gain group is 30 more behind an NMOS switch at IN. In high gain a small switch holds the group's inner
+node at PRE, so it never floats. R_F is 1 MOhm of res_xhigh_po.
+
+C_H is 2 pF of MIM and R_H is the trim network ``rh_trim`` from SH to VB2. On sky130A VB2 is VSS, which is the
+quietest level there is and returns C_H's current with no impedance of its own (DR1), and the trim switches see
+their full gate drive. A2 is a PMOS pair (450 um each, L = 0.25 um, 0.4 mA) whose inputs sit at 0 V, with NMOS
+loads into node N1. The pole pair is a transimpedance stage from N1 to OUT: MO1 (100 um, L = 0.5 um, 0.2 mA) with
+2.5 kOhm from OUT back to N1 and 3 pF at N1, which gives a second-order low-pass near 170 MHz. Every current is a
+mirror of IBIAS through gate lines filtered by 100 kOhm and 2 pF.
+
+Trim of tau_H
+-------------
+
+R_H is a fixed section of 709 Ohm in parallel with four switched branches of 12.1, 5.9, 2.9 and 1.4 kOhm, each in
+series with an NMOS switch to VB2, so R_H runs from 709 Ohm at code 0 to 369 Ohm at code 15, 499 Ohm at code 7. The
+branch conductances are weighted for steps as even as one parallel network allows: the worst step is 5.8 % and
+the worst quantisation 2.85 %. The reach (x 0.76 to x 1.34 of nominal R_H with a code to spare at each end) covers
+the kit's process spread of R and C at 27 C. The fixed section keeps SH on a DC path whatever the code, and cutting
+it raises R_H beyond the trim's reach.
+
+A part is trimmed at test at 27 C and 1.8 V by choosing the code whose IN-to-OUT -3 dB frequency is nearest
+118.3 MHz, the schematic's value at tt and code 7. Every ctia bench does the same before it measures: the shared
+script ``benches/ctia/trim_search`` reads the corner's temperature and supply, sets 27 C and 1.8 V, finds the code
+by successive approximation over the four bits, restores the corner and prints ``trim_code`` and ``trim_end``
+(1 where the search ends on code 0 or 15). ``-D hold=mid`` holds code 7 instead, for the untrimmed view below.
+
+Figures of the schematic
+------------------------
+
+The figures below are from ``make KIT=sky130A ctia`` and ``signoff run signoff/ctia_sky130.toml`` (trimmed) and
+``signoff run signoff/ctia_sky130.toml -D hold=mid`` (code held at 7), on the schematic, with C_P = 2.5 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_hot, code 7
+     - ff_cold, code 7
+   * - trim code found
+     -
+     - 7
+     - 15 (end)
+     - 0 (end)
+     - 7
+     - 7
+   * - bandwidth (MHz)
+     - at least 100
+     - 118.3
+     - 102.4
+     - 131.0
+     - 96.4
+     - 148.2
+   * - input-referred noise (nA)
+     - at most 30
+     - 25.1
+     - 25.6
+     - 24.2
+     - 26.1
+     - 23.9
+   * - transimpedance at OUT (kOhm)
+     - 15 to 40
+     - 29.0
+     - 26.8
+     - 33.5
+     - 28.1
+     - 30.2
+   * - charge collection (%)
+     - at least 98
+     - 99.37
+     - 99.58
+     - 99.01
+     - 99.58
+     - 99.02
+   * - supply current (mA)
+     - at most 4
+     - 3.48
+     - 3.47
+     - 3.48
+     - 3.47
+     - 3.48
+   * - high-gain peaking of \|f Z_pre\| (dB)
+     - at most 2
+     - 0.65
+     - 0.78
+     - 0.36
+     - 0.58
+     - 0.56
+   * - low-gain ringing of PRE (%)
+     - at most 0.5
+     - 0.018
+     - 0.036
+     - 0.086
+     - 0.035
+     - 0.085
+
+Every row that these benches measure is met on the schematic at every CI corner. The trim ends on code 15 at
+ss_hot and on code 0 at ff_cold, because the pole pair is set by a kit resistor, MIM capacitors and MO1's
+transconductance, which move with the corner while the trim moves only R_H. The bandwidth at ss_hot therefore
+keeps only 2.4 % over its limit. The supply current is held within 0.2 % over the corners by the replica servo.
+
+Limitations
+-----------
+
+* The operating point converges in ngspice only after its source stepping or its transient fallback, which signoff
+  notes on every bench. The figures are settled, but a start-up test of the block is the real check.
+* The gain ratio, the linear ranges, the recovery and the supply rejection are measured by the pulse benches, which
+  are not built yet, and no row is signed off before the layout exists.
+* ngspice drops the body tempco of res_xhigh_po (design review P1), so R_H, R_F and RO do not move with temperature
+  in these figures.

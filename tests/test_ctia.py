@@ -1,0 +1,183 @@
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from coqline import sim
+from coqline.blocks import tia, trim
+from coqline.sizing import passives
+from conftest import CASES, ROOT
+
+ROOTED = {"$ROOT": str(ROOT)}
+HEADER = ".subckt ctia " + " ".join(tia.PORTS) + "\n"
+
+# gmin stepping never converges on the ctia, so the benches' copies go straight to source stepping, which finds the
+# same operating point in a third of the time
+SOLVER = "optran 0 0 1 100n 100u 0\n"
+
+# the CI corners with their own R and C, and the two crossings of supply and temperature with nominal R and C
+CORNERS = {"tt": "tt", "ss_hot": "ss_hot", "ff_cold": "ff_cold",
+           "ss_cold": sim.Corner("ss", "typ", "typ", -40, 1.62), "ff_hot": sim.Corner("ff", "typ", "typ", 85, 1.98)}
+MARGINS = ("mn1_margin", "mnc_margin", "mp1_margin")
+
+# OUT's response to SH and VB2T together against its response to SH alone, so that an impedance on VB2 as large as
+# R_H itself moves the transimpedance by at most 5 %
+COMMON_DB = -26.0
+PHASE_MARGIN = 45.0
+
+
+@pytest.fixture(scope="module")
+def block(k):
+    return tia.ctia(k)
+
+
+@pytest.fixture(scope="module")
+def netlist(block, tmp_path_factory):
+    path = tmp_path_factory.mktemp("ctia") / "ctia.spice"
+    path.write_text(block.spice())
+    return path
+
+
+def parallel(function, items):
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        return list(pool.map(function, items))
+
+
+def held(folder, code):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"code_{code}.spice"
+    path.write_text(f".param trim_code = {code}\n")
+    return path
+
+
+def probed(netlist, folder, changes):
+    """A copy of the rendered netlist with the test's probe points wired in, each change matching exactly once."""
+    text = netlist.read_text()
+    for old, new in changes.items():
+        assert text.count(old) == 1, f"{old!r} is not in the ctia netlist exactly once"
+        text = text.replace(old, new)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "ctia_probed.spice"
+    path.write_text(text)
+    return path
+
+
+def farads(models, cap):
+    return cap.m * models.capacitance(cap.side, cap.side)
+
+
+@pytest.fixture(scope="module")
+def operating_points(k, block, netlist, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("op")
+    nominal = held(folder, block.trim.record["nominal"])
+
+    def run(name):
+        return sim.run(k, CASES / "ctia_op.sp", [netlist, nominal], folder / name, corner=CORNERS[name],
+                       replace=ROOTED, wanted=[*MARGINS, "pair_ma", "x_v", "pg_mv"])
+
+    return dict(zip(CORNERS, parallel(run, CORNERS)))
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_input_pair_stays_saturated_and_its_current_held(k, operating_points, name):
+    figures = operating_points[name]
+    typical = operating_points["tt"]["pair_ma"]
+    report = (f"{sim.corner(k, CORNERS[name])}: "
+              + ", ".join(f"{margin[:3].upper()} {1000 * figures[margin]:.0f} mV" for margin in MARGINS)
+              + f" above saturation, pair {figures['pair_ma']:.3f} mA against {typical:.3f} mA at tt")
+    assert abs(figures["pg_mv"]) < 1, f"{name}: no settled operating point, PG - VB1 = {figures['pg_mv']:.1f} mV"
+    assert all(figures[margin] > 0 for margin in MARGINS), report
+    assert figures["pair_ma"] == pytest.approx(typical, rel=0.10), report
+
+
+def test_start_up_from_zero_reaches_the_operating_point(k, block, netlist, operating_points, tmp_path):
+    figures = sim.run(k, CASES / "ctia_start.sp", [netlist, held(tmp_path, block.trim.record["nominal"])],
+                      tmp_path / "run", corner=CORNERS["ss_cold"], replace=ROOTED,
+                      wanted=["pair_end_ma", "x_end_v", "pair_peak_ma", "supply_peak_ma", "pair_on_s", "settled_s"])
+    target = operating_points["ss_cold"]
+    report = (f"after 20 us the pair carries {figures['pair_end_ma']:.3f} mA against {target['pair_ma']:.3f} mA, "
+              f"X sits at {figures['x_end_v']:.4f} V against {target['x_v']:.4f} V. The pair reaches 1 mA at "
+              f"{1e6 * figures['pair_on_s']:.2f} us and stays within 3 % of its end value from "
+              f"{1e6 * figures['settled_s']:.2f} us, peaks at {figures['pair_peak_ma']:.2f} mA, supply "
+              f"{figures['supply_peak_ma']:.2f} mA")
+    assert figures["pair_end_ma"] == pytest.approx(target["pair_ma"], rel=0.03), report
+    assert figures["x_end_v"] == pytest.approx(target["x_v"], rel=0.03), report
+
+
+def test_vb2_reaches_out_only_as_common_mode(k, netlist, block, tmp_path):
+    # VB2 is VSS on this kit, so the copy returns R_H and MA2's gate to a new port VB2T that the deck drives
+    copied = probed(netlist, tmp_path, {HEADER: HEADER[:-1] + " VB2T\n", "\nXRH SH VSS ": "\nXRH SH VB2T ",
+                                        "\nXMA2 N1 VSS ": "\nXMA2 N1 VB2T "})
+    figures = sim.run(k, CASES / "ctia_common.sp", [copied, held(tmp_path, block.trim.record["nominal"])],
+                      tmp_path / "run", replace=ROOTED,
+                      wanted=["common_worst_db", "common_200m_db", "sh_gain_db", "vb2t_200m_db"])
+    assert figures["common_worst_db"] <= COMMON_DB, (
+        f"OUT's response to SH and VB2T together reaches {figures['common_worst_db']:.1f} dB of its response to SH "
+        f"alone between 1 and 200 MHz ({figures['common_200m_db']:.1f} dB at 200 MHz), against {COMMON_DB} dB. "
+        f"SH to OUT {figures['sh_gain_db']:.1f} dB at 1 MHz, VB2T alone to OUT {figures['vb2t_200m_db']:.1f} dB "
+        "at 200 MHz")
+
+
+@pytest.fixture(scope="module")
+def loops(k, netlist, tmp_path_factory):
+    # the loop is broken in a copy of the netlist, between the output stage's drains (PREX) and PRE
+    folder = tmp_path_factory.mktemp("loop")
+    copied = probed(netlist, folder, {HEADER: HEADER[:-1] + " PREX PRE\n", "\nXMP3 PRE ": "\nXMP3 PREX ",
+                                      "\nXMN3 PRE ": "\nXMN3 PREX "})
+
+    def run(code):
+        return sim.run(k, CASES / "ctia_loop.sp", [copied, held(folder / str(code), code)], folder / str(code),
+                       replace=ROOTED, wanted=["high_cross_hz", "high_deg", "low_cross_hz", "low_deg"])
+
+    codes = (0, trim.CODES - 1)
+    return dict(zip(codes, parallel(run, codes)))
+
+
+@pytest.mark.parametrize("gain", ["high", "low"])
+@pytest.mark.parametrize("code", [0, trim.CODES - 1])
+def test_loop_phase_margin(loops, code, gain):
+    figures = loops[code]
+
+    # the phase is continuous from the sweep's first point, so it is known to a whole turn only
+    margin = figures[f"{gain}_deg"] % 360 - 180
+    report = (f"{gain} gain, code {code}: phase margin {margin:.1f} degrees at a crossover of "
+              f"{figures[f'{gain}_cross_hz'] / 1e6:.0f} MHz, against {PHASE_MARGIN:g} degrees")
+    print(report)
+    assert margin >= PHASE_MARGIN, report
+
+
+def test_transimpedance_against_hand_figure(k, block, netlist, tmp_path):
+    code = block.trim.record["nominal"]
+
+    # A2 and the pole pair's flat gain, read at 1 MHz
+    sh_gain = "ac lin 1 1meg 1meg\nlet sh_gain = mag(v(out) / v(xdut.sh))\nprint sh_gain\n"
+    figures = sim.run(k, ROOT / "benches/ctia/noise.sp", [netlist, held(tmp_path, code)], tmp_path / "run",
+                      replace={**ROOTED, "trim_search\n": SOLVER, "print in_rms_na\n": "print in_rms_na\n" + sh_gain},
+                      wanted=["zt_kohm", "sh_gain"])
+    models = passives.read(k, "tt")
+    tau = block.trim.record["codes"][code] * farads(models, block.sizes["shaper_cap"])
+    hand = tau / farads(models, block.sizes["feedback_unit"]) * figures["sh_gain"] / 1e3
+    assert figures["zt_kohm"] == pytest.approx(hand, rel=0.15), (
+        f"code {code}: zt {figures['zt_kohm']:.2f} kOhm against tau_H / C_F x {figures['sh_gain']:.3f} = "
+        f"{hand:.2f} kOhm (tau_H {1e9 * tau:.3f} ns)")
+
+
+def test_band_edge_rises_with_every_code(k, netlist, tmp_path):
+    def edge(code):
+        folder = tmp_path / str(code)
+        return sim.run(k, ROOT / "benches/ctia/ac.sp", [netlist, held(folder, code)], folder,
+                       replace={**ROOTED, "trim_search\n": SOLVER}, wanted=["bw_mhz"])["bw_mhz"]
+
+    edges = parallel(edge, range(trim.CODES))
+    assert all(high > low for low, high in zip(edges, edges[1:])), (
+        "band edge of codes 0 to 15: " + ", ".join(f"{edge:.2f}" for edge in edges) + " MHz")
+
+
+def test_trim_switches_within_their_share_in_the_ctias_network(k, tmp_path):
+    netlist = tmp_path / "rh_trim.spice"
+    netlist.write_text(trim.rh_trim(k, vb2=0).spice())
+    corner = trim.crossing(k)
+    figures = sim.run(k, CASES / "ctia_switches.sp", [netlist], tmp_path / "run", corner=corner, replace=ROOTED,
+                      wanted=[f"share_{bit}" for bit in range(trim.BITS)])
+    shares = [figures[f"share_{bit}"] for bit in range(trim.BITS)]
+    assert all(share <= trim.LIMIT for share in shares), (
+        f"{corner}: switch shares " + ", ".join(f"{100 * share:.2f} %" for share in shares))
