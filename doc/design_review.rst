@@ -16,7 +16,7 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - With R_H returned to a replica diode (330 to 670 Ohm with 10 pF), the impedance of VB2 adds to R_H below 300 MHz. The flat transimpedance rises to 6.7 to 12 kOhm, the -3 dB point falls to 14 to 47 MHz and recovery takes 31 ns.
      - serious
      - A2 is a differential pair with VB2 as its second input, so the impedance of VB2 is common mode and VB2 only has to be quiet.
-     - The bandwidth_high_gain row and a sizing test of Z(VB2) and of SH to OUT, added with the ctia sizing code and schematic on sky130A. The baseline_recovery row comes with the ctia pulse benches.
+     - On sky130A VB2 is VSS, so it has no impedance of its own (finding C1). tests/test_ctia.py drives a copy's VB2 with a small signal and requires OUT's common-mode response to stay at least 26 dB below SH's from 1 to 200 MHz. The bandwidth_high_gain row is met on the schematic at every CI corner; baseline_recovery comes with the pulse benches.
    * - DR2
      - Compensating low gain by the switch's series resistance puts a zero at 1/(2 pi R_on C_group) that lifts \|f Z_pre\| by 8 dB or more. With 1.4 kOhm the peaking reached 34 dB and the gain ratio fell to 4.
      - serious
@@ -26,7 +26,7 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - A current-reuse stack fed by a current source needs 1.73 to 1.89 V at ss and 85 C, more than 1.62 V. A single NMOS input on ihp-sg13g2 needs 4.9 pF of C_T for 50 mS at 2.4 mA and gives 32 nA.
      - serious
      - A current-reuse pair on both kits without a tail source. The PMOS gate is AC-coupled from IN and biased from a replica of IBIAS.
-     - The supply_current and noise rows at ss_hot and an operating-point test of the pair's saturation margins at every corner, added with the ctia sizing code on sky130A and again with the ctia on ihp-sg13g2.
+     - The supply_current and noise rows at ss_hot on the schematic (3.57 mA, 28.3 nA), and tests/test_ctia.py's operating points of the pair at the three CI corners and at ss -40 C and ff 85 C, every saturation margin positive. ihp-sg13g2 comes with that kit's ctia.
    * - DR4
      - A BASE replica of the OUT baseline carries its own V_T mismatch times A2's gain, 7 to 22 mV sigma against a threshold of 3 to 20 mV. ITH flowing into BASE shifts it by about 8 mV more.
      - serious
@@ -36,12 +36,12 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - Integrated as the noise bench integrates it, the first budget reads 32.5 nA at tt and 35 nA at ss_hot on sky130A and 40 nA on ihp-sg13g2. A2's noise is not filtered by C_H-R_H, 50 mS costs 0.75 pF of C_gg, the switch adds 0.25 pF and VB2 adds noise.
      - serious
      - A current-reuse gm of about 60 mS, a complex pole pair after the shaper, every term integrated by the sizing code and 10 % margin at every CI corner before layout starts.
-     - The noise_input_referred row at every corner and a pytest of the predicted noise against the schematic's .noise at tt, added with the ctia sizing code and schematic on sky130A.
+     - The noise_input_referred row at every CI corner (24.8, 28.3 and 22.5 nA on the schematic) and tests/test_sizing.py, the sizing model's noise against the bench within 15 % at tt (4 % apart). The 10 % margin is held at tt and ff_cold, not at ss_hot (finding C7).
    * - DR6
      - A2 as a plain common source at a gm/Id of 8 compresses the gain by 6 to 10 % at 39 mV on SH, so the linear range is 5 to 6 uA instead of 10 uA.
      - serious
      - A2 is a differential pair, which stays within 1 % of linear at 40 mV.
-     - The linear_input_high_gain row at every corner, added with the ctia pulse benches.
+     - The linear_input_high_gain row comes with the pulse benches; the A2 pair is a PMOS differential pair in the schematic.
    * - DR7
      - A guard-ring check that only looks for closed rings in the GDS misses a deleted input-stage ring while the outer ring is still closed.
      - serious
@@ -81,12 +81,12 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - A plain diode-connected PMOS replica (1:24, L = 0.15 um, 100 uA) sits 0.1 to 0.3 V away from the pair's V_SD. The pair drew 2.16 mA at ss_hot and 2.69 mA at ff_cold for 2.4 mA nominal, and supply_current fails at ff_cold.
      - serious
      - The replica's drain follows the first-stage output node (a scaled stack replica or a servoed drain), and the sizing code prints the pair current at every corner.
-     - The supply_current row at ff_cold and an operating-point test of the pair current at every CI corner, added with the ctia sizing code and schematic on sky130A.
+     - A servoed stack replica in the schematic; tests/test_ctia.py holds the pair current within 10 % of tt at five points, and the sizing code's operating points read 2.039 to 2.049 mA at its five points.
    * - DR15
      - The budget left out stages 2 and 3 of A1. A three-stage core gave 31 to 40 nA at a first sizing, with the stage-2 device as large a term as the input pair, up to 12 nA from the nulling resistor and up to 15 nA from unfiltered bias replicas.
      - serious
      - Stage 2 at a few millisiemens with a short, wide gate and every bias gate RC-filtered. The sizing code reads each term from its schematic's .noise contributions (23 nA at tt in the same probe).
-     - The noise_input_referred row at every corner and a pytest of each noise term against the schematic's .noise contributions, added with the ctia sizing code.
+     - tests/test_sizing.py: each noise term of the sizing model (input pair, A2 pair, A2 loads, second stage, third stage, pole pair) against the schematic's .noise contributions, within 25 % (at most 9.3 % apart).
    * - DR16
      - A low-gain row on the peaking of \|f Z_pre\| reads 9 to 16 dB for any compensation from 2 to 200 pF, because the 7.75 pF of C_F passes the input current to the loaded output above about 70 MHz. A tenfold switched Miller capacitor made the low-gain loop slew (52 ns recovery against 5 ns).
      - serious
@@ -101,7 +101,7 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - With C_c = 0.55 pF low gain rings at 1.44 GHz on PRE with a 9 ns decay, while OUT still recovers in 5 ns because the pole pair removes the ringing. A row on OUT passes a loop near oscillation.
      - serious
      - The low-gain row is PRE's peak-to-peak from 8 to 10 ns after a 100 uA pulse, at most 0.5 % of PRE's step, and the sizing tests read the phase margin from a loop-gain analysis.
-     - The stability_low_gain row, added with the ctia pulse benches, and a Tian loop-gain test of the schematic in both modes, added with the ctia sizing code.
+     - The stability_low_gain row (at most 0.03 % on the schematic) and tests/test_ctia.py's loop gain by Tian's method in both modes at codes 0 and 15: 72 to 76 degrees in high gain and 46 to 49 degrees in low gain (finding C3).
    * - DR19
      - Slow devices at 85 C and 1.62 V with low R and C gave 3.55 dB of high-gain peaking and 34 nA, while both CI corners passed because their passives move with the devices.
      - serious
@@ -111,7 +111,7 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - The probe's stages 2 and 3 and its replicas drew 0.28, 0.39 and 0.24 mA against 0.25, 0.3 and 0.15 mA budgeted, and the core took 4.30 mA at ff_cold before A2.
      - serious
      - A class-A output stage, replica ratios that keep reference branches small, indirect compensation instead of more stage-2 current, and a current table rebuilt from measured branch currents at ff_cold.
-     - The supply_current row at ff_cold and a test of the sizing code's current table against an operating-point run, added with the ctia sizing code.
+     - The supply_current row at ff_cold (3.58 mA on the schematic) and tests/test_sizing.py's current table against an operating point at ff_cold, branch by branch within 10 %, except the servo's tail (finding C6).
    * - DR21
      - A 300 um transmission gate as group switch measures 79 Ohm at ss_hot on both kits, because IN sits at 0.52 to 0.74 V where its PMOS half barely conducts. Reaching 20 Ohm takes a 600 um NMOS with 0.56 to 0.67 pF on IN and 28 nA at ss_hot.
      - minor
@@ -136,12 +136,12 @@ A second review read the plan and the specification again. Two of its cases hold
      - On ihp-sg13g2 an untrimmed tau_H moves from x 1.58 (wcs, -40 C) to x 0.60 (bcs, 85 C), while the CI corners reach only x 1.19 and x 0.80. Holding 110 MHz at the cold end takes about 0.75 ns nominal, which leaves 2 kOhm of transimpedance at the hot end and about 38 nA of noise against 30 nA in a scaling of the noise budget.
      - serious
      - Not built yet. The ctia on ihp-sg13g2 must hold its bandwidth and noise rows with their margins at both passive crossings. A per-process trim of R_H drawn as switched units is the candidate. After trimming only the temperature spread (x 1.16 to x 0.87) is left, and in the same scaling a 1.02 ns tau_H gives 110 MHz cold and 28 nA hot.
-     - Benches at -40 C with wcs and at 85 C with bcs, added with the ctia on ihp-sg13g2 and run in the crossings study. The case is on the pending list until then.
+     - On sky130A the trim is built and every ctia bench searches its code at 27 C (tests/test_trim.py, tests/test_ctia.py). Benches at -40 C with wcs and at 85 C with bcs come with the ctia on ihp-sg13g2 and the crossings study; the case is on the pending list until then.
    * - R2-2
      - No row sets the transimpedance from IN to OUT. Every ctia row is a ratio, relative to its own peak or input-referred, so the ctia and the discriminator can each pass and still fail together.
      - serious
      - Not built yet. A row of the project's own configuration will bound the transimpedance at OUT over corners, proposed at 15 to 40 kOhm (about 25 kOhm nominal). The upper bound keeps 10 uA within 0.4 V at OUT, and the lower bound puts V_TH1 (20 mV) at no more than 1.3 uA of input. R_U and the ITH range are sized from it.
-     - The OUT transimpedance row, added with the ctia sizing code, and a channel bench of the ctia driving the discriminator that checks DET1 and DET2, added with the discriminator.
+     - The transimpedance_out row of the project's configuration, met on the schematic at 25.2 to 37.7 kOhm, and tests/test_ctia.py's zt against tau_H / C_F times the SH-to-OUT gain (within 1 %). The channel bench that checks DET1 and DET2 comes with the discriminator.
 
 The review's third case, a new mismatch sample at every reset, does not hold for a deck that sets its seed with ``.option seed``, because ngspice seeds again when it re-reads the deck and draws the same sample. The sign-off tool writes that option into every mismatch run, and the Monte Carlo tool must do the same. A deck without it, or with only ``set rndseed``, draws a new sample at each reset.
 
@@ -213,3 +213,108 @@ The passive primitives on sky130A and the reader of the kit's passive models tur
      - serious
      - Top wiring runs along the upper edge of each row to trunks on the left, bottom wiring along the lower edge to trunks on the right, and each track stops at its last unit. The extracted error is 0.34 to 0.44 %, most of it the 1.1 fF that TOP2 couples into BOT1 around the centre unit.
      - The cap_group_ratio_error row at every corner.
+
+Review of the trim
+------------------
+
+The findings T1 to T7 of the trim's review, as they stand in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covered by
+   * - T1
+     - The hand tempco covered R_H alone, though every res_xhigh_po in the signal path loses its body tempco in ngspice.
+     - minor
+     - The sizing code applies the combined library's body tempco (-2.47e-3 /K, finding P1) by hand to R_H, RO, RZ and R_F at every point it prints.
+     - coqline.sizing.ctia's "part" view at five points, and tests/test_passives.py for the coefficient.
+   * - T2
+     - 3 bits at 9 % cannot span the kit's spread with room to spare.
+     - serious
+     - A 4-bit network of a fixed section and four weighted branches. Its worst step is 5.8 % and its worst quantisation 2.85 %, above the plan's 2.4 %, because no set of weights in one parallel network does better.
+     - tests/test_trim.py: codes monotonic, the nearer code on either side of a step, end codes flagged, the held code; tests/test_ctia.py: the ctia's own band edge monotonic over all 16 codes.
+   * - T3
+     - The ihp-sg13g2 window of tau_H may be empty.
+     - serious
+     - Not built yet; it comes with the ctia on ihp-sg13g2.
+     - The ihp-sg13g2 schematic step.
+   * - T4
+     - Cutting one of R_H's parallel units is brought back by the trim, so the R_H fault catches nothing.
+     - serious
+     - R_H keeps a fixed section (XRF in rh_trim, 709 Ohm); cutting it leaves 768 Ohm at code 15, beyond the trim's reach, with every node on a DC path. The trim_centred row holds code 7 at tt.
+     - The trim_centred row (code 7 on the schematic); the R_H fault entries come with the layout.
+   * - T5
+     - Trim switches at VB2's level lose their drive at ss, -40 C and low supply.
+     - serious (ihp-sg13g2)
+     - On sky130A VB2 is VSS, so the switches see the full supply; each stays within 4 % of its branch at ss, -40 C and 1.62 V.
+     - tests/test_trim.py and tests/test_ctia.py at that crossing (0.9 to 4.0 % in the ctia's network).
+   * - T6, T7
+     - The buffer must carry 0.45 V at OUT; the ihp-sg13g2 sizing must come before any layout.
+     - minor
+     - OUT can rise 0.83 V above its baseline at ss_hot before the pole pair's load leaves saturation (sizing code's headroom table); ihp-sg13g2 keeps its place in the order of work.
+     - The linear_input_low_gain row comes with the pulse benches.
+
+ctia schematic on sky130A
+-------------------------
+
+Simulating the ctia schematic over the CI corners, with a loop-gain test and a sizing model beside it, turned up the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covered by
+   * - C1
+     - VB2 from a resistive divider (7.8 kOhm with 10 pF) carries C_H's current, 8 times the input, so A2 sees a common-mode signal 15 times its differential one below a few MHz, and OUT read 21.6 kOhm at 1 MHz against 10.6 kOhm at 10 MHz.
+     - serious
+     - VB2 is VSS on sky130A. A2 is a PMOS pair whose inputs sit at 0 V, R_H returns to the ground directly, and the divider's current is saved.
+     - tests/test_ctia.py's common-mode test (DR1).
+   * - C2
+     - The class-A output stage drives C_H, which makes it an integrator below the C_H-R_H corner, so the loop holds two integrators. |f Z_pre| peaked by 3.7 dB whatever the compensation capacitor.
+     - serious
+     - A resistor in series with the indirect compensation capacitor puts a zero near the crossover (3 pF with 250 Ohm).
+     - The stability_high_gain row (0.63 to 1.21 dB); the loop-gain test (72 to 76 degrees).
+   * - C3
+     - With 2 pF and 350 Ohm the low-gain loop had 18 to 21 degrees of phase margin at 1.4 GHz, while the ringing row read below 0.1 % because the ringing died before its window; at the settled operating point PRE rang by 1.6 % at ss_hot.
+     - serious
+     - 3 pF with 250 Ohm: 46 to 49 degrees at 830 MHz, at the cost of some high-gain speed, bought back by A2.
+     - The loop-gain test in low gain at codes 0 and 15; the stability_low_gain row.
+   * - C4
+     - ngspice's gmin and source stepping fail on this circuit, and its transient fallback can stop before the bias servo settles: 5.4 mA in the pair at ff, 85 C, and a drifting baseline that read zt as 29.0 kOhm instead of 27.7 at tt and hid the ringing of C3.
+     - serious
+     - Every bench and the sizing code find the operating point by a 100 us transient from zero (optran), set again after the trim search's reset. signoff still notes a transient operating point on every bench.
+     - tests/test_ctia.py's operating points and its start-up transient from zero at ss, -40 C, which must reach the operating point within 20 us.
+   * - C5
+     - Eq. (2) of the lead paper reads 27 % above the transient's rise time, because this loop integrates onto C_H below the C_H-R_H corner and is not first-order.
+     - minor
+     - None: the sizing code prints eq. (2) beside the chain's own rise time, which agrees within 9 %.
+     - tests/test_sizing.py, where the eq. (2) comparison is kept as a listed miss (strict xfail).
+   * - C6
+     - The servo's tail runs in triode at 0.07 to 0.1 V and carries 6.8 to 8.9 uA instead of 10 uA, as the plan warned.
+     - minor
+     - None yet; the servo still holds the pair within 0.5 % over the sizing code's five points.
+     - tests/test_sizing.py, where the servo branch is kept as a listed miss (strict xfail).
+   * - C7
+     - ngspice drops the thermal noise of res_xhigh_po's body as it drops its tempco, so R_H's noise reads 1.2 nA instead of 6.7 nA at tt. With both put back by hand the sizing code reads 31.1 nA at ss_hot and 31.5 nA at slow devices, 85 C and low R and C, where the bench reads 28.3 nA: the bench can pass a part that fails.
+     - serious
+     - None yet. The sizing code carries both by hand and says so. The largest terms at ss_hot are the input pair (17.0 nA) and the pole pair (14.6 nA).
+     - coqline.sizing.ctia's printed tables; the noise row's pending entry states the part's figure.
+   * - C8
+     - The trim moves R_H only, while the pole pair (RO, MIM and MO1's transconductance) moves with the corner. Over the 16 codes the band edge moves only from x 0.88 to x 1.06, so the search ends on code 15 at ss_hot and on code 1 at ff_cold, and the part view misses the bandwidth at ss_hot (105.9 MHz) and slow devices cold with high R and C (102.2 MHz) and reads 49 to 55 kOhm at the fast corners.
+     - serious
+     - None yet. The plan's remedy, scaling the pole pair by the same code or setting it by transconductance over capacitance alone, is not built.
+     - The sizing code's misses at ss_hot and at the crossings; the bandwidth row's pending entry.
+   * - C9
+     - A2's pair at L = 0.15 um left its drain 92 mV from its source at ss_hot, under its V_DSAT of 99 mV, so A2's gain fell 42 %.
+     - serious
+     - The pair at L = 0.25 um raises its source, and its drain now has 281 mV at ss_hot.
+     - The sizing code's headroom table at every point.

@@ -5,7 +5,8 @@ SKY130 (sky130A, 1.8 V) and IHP SG13G2 (ihp-sg13g2, 1.2 V). Every layout is draw
 generators from one data file per kit, and every schematic netlist is written from the request, never read back
 from the layout. This release holds the kit data of sky130A, its matched primitives (transistor, matched pair,
 current mirror and guard ring) and its passive primitives (MIM capacitor array, serpentine resistor and shielded
-route). The charge amplifier and the discriminator are not built yet. What is still open is
+route). The charge amplifier (ctia) exists as a schematic on sky130A, with its sizing model and benches; its layout and
+the discriminator are not built yet. What is still open is
 listed in `signoff/pending`.
 
 ## Set-up
@@ -13,11 +14,12 @@ listed in `signoff/pending`.
 On a machine with the tools below, two commands do all the set-up. The first builds the sky130A primitives from
 source (it makes a virtual environment in `.venv` and installs the package with pip first), the second runs the tests.
 
-    make KIT=sky130A prim
+    make KIT=sky130A prim ctia
     make test
 
-The cells are written to `build/sky130A/prim/CELL/CELL.{gds,spice,json}`. `make KIT=sky130A signoff` runs the
-sign-off of the primitives, and `make KIT=sky130A rings` runs the guard-ring check on the ringed cells. Both use the
+The cells are written to `build/sky130A/prim/CELL/CELL.{gds,spice,json}` and the ctia's netlist to
+`build/sky130A/ctia/ctia.spice`. `make KIT=sky130A signoff` runs the
+sign-off of the primitives and of the ctia's schematic, and `make KIT=sky130A rings` runs the guard-ring check on the ringed cells. Both use the
 cells that `make prim` drew and draw them again only when a source has changed.
 
 ## Tools
@@ -28,7 +30,7 @@ cells that `make prim` drew and draw them again only when a source has changed.
 | ngspice 45 | benches and the tests that simulate |
 | `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen), extraction and the specification's rows over corners and mismatch |
 | Magic 8.3, netgen, KLayout 0.30 | called by `signoff` |
-| the sky130A kit in `$PDK_ROOT` | models, rule decks and layer maps |
+| the sky130A and ihp-sg13g2 kits in `$PDK_ROOT` | models, rule decks and layer maps (ihp-sg13g2's models for its gm/Id tables only, so far) |
 
 `signoff` is not part of this repository, and the project needs it. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is not a sign-off.
@@ -43,12 +45,13 @@ edited. When `signoff run` reports that the lock changed, they are copied again 
 | --- | --- |
 | `coqline/kits/` | one TOML file per kit: layers, design rules (each with the rule name that the decks print), devices, supply |
 | `coqline/prim/` | the primitives: transistor rows (`row.py`), rings, the capacitor array, the resistor and the shield |
-| `coqline/sizing/` | readers of the kit's models for sizing (`passives.py`: res_xhigh_po and cap_mim_m3_1 at any corner) |
+| `coqline/blocks/` | the ctia (`tia.py` and its template `ctia.spice.j2`) and its tau_H trim network (`trim.py`) |
+| `coqline/sizing/` | `passives.py` reads res_xhigh_po and cap_mim_m3_1 at any corner; `gmid.py` holds the gm/Id and capacitance tables of both kits' core transistors (`make KIT=... gmid` writes `tables/`); `ctia.py` is the ctia's sizing model (`python -m coqline.sizing.ctia --kit sky130A`) |
 | `coqline/check/` | the guard-ring check, which reads the rings that a cell's record says were drawn |
-| `benches/` | ngspice decks for each block, with a title line, fed from `{vdd}`, printing `name = value` |
+| `benches/` | ngspice decks for each block, with a title line, fed from `{vdd}`, printing `name = value`; `benches/ctia/trim_*` are the ctia's shared trim search scripts |
 | `signoff/` | a configuration per design and kit, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds the project's own inputs |
-| `doc/` | the reference manual: primitives and the design review |
+| `doc/` | the reference manual: primitives, the ctia's datasheet and the design review |
 
 CI runs `bash .ci/run`, which installs what it needs, runs the tests, builds every cell from source, runs
 `signoff run` on every configuration and prints the pending list.
