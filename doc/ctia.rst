@@ -7,7 +7,7 @@ differentiator, a second amplifier A2 and a complex pole pair. The APD's current
 C_F, so the preamplifier output PRE falls by Q/C_F. C_H and R_H differentiate PRE with tau_H = R_H C_H = 1 ns,
 which removes the slow tail of R_F C_F (250 ns) and sets the recovery. A2 compares SH with VB2 and, with the pole
 pair, gives a positive pulse on OUT whose peak is about 31 kOhm times a 5 ns input current at tt. This release
-holds the schematic on sky130A. The layout, the pulse benches and the ihp-sg13g2 version are not built yet (see
+holds the schematic on sky130A. The layout and the ihp-sg13g2 version are not built yet (see
 ``signoff/pending``).
 
 ``coqline.blocks.ctia(k, cp_pf=2.5, cf_ff=250, ratio=30, ch_pf=2, rh_ohm=500)`` returns the block, and
@@ -164,6 +164,60 @@ ends on code 15 at ss_hot, because the pole pair is set by a kit resistor, MIM c
 transconductance, which move with the corner while the trim moves only R_H (design review C8). Over the 16 codes
 the band edge at tt moves from x 0.88 to x 1.06 of its value at code 7.
 
+Pulse figures
+-------------
+
+The pulse bench searches each gain mode's linear range in at most five trials from the hand-calculated swing (0.4 V
+of PRE on C_F for 5 ns: 20 uA in high gain and 620 uA in low gain), doubling while the peak lies within 5 % of the
+straight line through the peak at 100 nA (3 uA in low gain) and halving the bracket after, and prints every trial.
+The recovery is measured at the largest linear high-gain input. The ratio bench runs both gain modes on one sample,
+switching HG without a reset. The figures are from ``signoff run signoff/ctia_sky130.toml`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - gain ratio
+     - 27 to 33
+     - 30.0
+     - 28.6
+     - 29.9
+   * - linear range, high gain (uA)
+     - at least 10
+     - 2.5
+     - 2.5
+     - 1.25
+   * - linear range, low gain (uA)
+     - at least 300
+     - 77.5
+     - 77.5
+     - 77.5
+   * - recovery at the largest linear input (ns)
+     - at most 20
+     - 9.7
+     - 11.2
+     - 7.8
+   * - supply rejection at 10 MHz (dB), stretch
+     - at least 30
+     - -8.7
+     - -6.9
+     - -10.6
+
+Both linear ranges miss. PRE and SH stay linear to 10 uA in high gain, but OUT compresses: the pole-pair stage's
+pull-up must carry RO's current as OUT rises, so MO1's current and the stage's loop gain fall, and the
+weak-inversion A2 pair compresses at the 41 mV that SH reaches at 10 uA (design review C11). The supply rejection is
+poor because the input PMOS's source is VDD while its gate follows IN (C13). Of the 20 mismatch samples of the gain
+ratio, 12 read 29.9 to 30.3 and 8 lose their operating point (C12).
+
+``python doc/plots/ctia_pulse.py`` writes ``doc/plots/ctia_pulse.svg``: OUT at tt and code 7 for a 5 ns pulse of
+10 uA in high gain and of 300 uA in low gain, the two ranges that the rows ask for, so both show their compression.
+
+.. image:: plots/ctia_pulse.svg
+
 Sizing model
 ------------
 
@@ -234,7 +288,7 @@ Limitations
 
 * ngspice's gmin and source stepping fail on this circuit, so every bench finds its operating point by a 100 us
   transient from zero (``optran``), which signoff notes as a transient operating point (design review C4).
-* The gain ratio, the linear ranges, the recovery and the supply rejection are measured by the pulse benches, which
-  are not built yet, and no row is signed off before the layout exists.
+* No row is signed off before the layout exists. The linear ranges miss on the schematic, and the mismatch row of
+  the gain ratio is not measured (see Pulse figures).
 * ngspice drops the body tempco and the body's thermal noise of res_xhigh_po (design review P1 and C7), so the
   bench figures above miss up to 5 nA of noise at the hot points that the sizing model's part view carries.

@@ -21,7 +21,7 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - Compensating low gain by the switch's series resistance puts a zero at 1/(2 pi R_on C_group) that lifts \|f Z_pre\| by 8 dB or more. With 1.4 kOhm the peaking reached 34 dB and the gain ratio fell to 4.
      - serious
      - The switch no longer compensates the loop. It is an NMOS sized from the low-gain rows (DR21), and its capacitance at IN is counted in C_T.
-     - The stability_high_gain row, added with the ctia sizing code, and the stability_low_gain and gain_ratio rows at every corner, added with the ctia pulse benches.
+     - The group switch is a 150 um NMOS with a small shunt switch on the group's inner node. On the schematic the stability_high_gain row reads 0.63 to 1.21 dB, the stability_low_gain row 0.014 to 0.030 % and the gain_ratio row 28.6 to 30.0 at the CI corners (signoff run signoff/ctia_sky130.toml).
    * - DR3
      - A current-reuse stack fed by a current source needs 1.73 to 1.89 V at ss and 85 C, more than 1.62 V. A single NMOS input on ihp-sg13g2 needs 4.9 pF of C_T for 50 mS at 2.4 mA and gives 32 nA.
      - serious
@@ -91,12 +91,12 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - A low-gain row on the peaking of \|f Z_pre\| reads 9 to 16 dB for any compensation from 2 to 200 pF, because the 7.75 pF of C_F passes the input current to the loaded output above about 70 MHz. A tenfold switched Miller capacitor made the low-gain loop slew (52 ns recovery against 5 ns).
      - serious
      - The low-gain loop is judged on a pulse response instead (PRE's ringing, DR18), and the switched Miller capacitor is only a fallback.
-     - The stability_low_gain and gain_ratio rows at every corner, added with the ctia pulse benches.
+     - The stability_low_gain row, PRE's ringing after a 100 uA pulse in low gain, reads at most 0.030 % on the schematic, and the loop-gain test reads 46 to 49 degrees in low gain. No switched Miller capacitor is used. The gain_ratio row reads 28.6 to 30.0.
    * - DR17
      - In low gain at ss_hot with a plain Miller capacitor and stage 2 at 0.3 mA, 200 uA makes the first stage slew. C_c pulls stage 2 from 0.77 V to 0.41 V, the output stage turns off and PRE rises by 0.41 V, yet OUT still recovers in 7.8 ns.
      - serious
      - Indirect (cascode) compensation, or a second stage that sinks more than the Miller current (0.6 mA stayed linear to 300 uA). Low gain must stay linear up to 300 uA.
-     - The linear_input_low_gain row at every corner, added with the ctia pulse benches.
+     - The linear_input_low_gain row, measured by the pulse bench: 77.5 uA at every CI corner, a miss against 300 uA, set by the back end's compression at OUT rather than by the preamplifier's slewing (finding C11).
    * - DR18
      - With C_c = 0.55 pF low gain rings at 1.44 GHz on PRE with a 9 ns decay, while OUT still recovers in 5 ns because the pole pair removes the ringing. A row on OUT passes a loop near oscillation.
      - serious
@@ -116,7 +116,7 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - A 300 um transmission gate as group switch measures 79 Ohm at ss_hot on both kits, because IN sits at 0.52 to 0.74 V where its PMOS half barely conducts. Reaching 20 Ohm takes a 600 um NMOS with 0.56 to 0.67 pF on IN and 28 nA at ss_hot.
      - minor
      - An NMOS switch whose on-resistance is chosen from the low-gain rows (80 Ohm still recovered in 4.5 ns), with its measured capacitance counted in C_T.
-     - The stability_low_gain and linear_input_low_gain rows, added with the ctia pulse benches, and the noise row, added with the ctia sizing code.
+     - The stability_low_gain row (at most 0.030 %) and the noise row (28.3 nA at ss_hot) on the schematic; the linear_input_low_gain row misses for another reason (finding C11). The switch's measured capacitance at IN is counted in the sizing model's C_T (3.98 pF at tt).
 
 Second review
 -------------
@@ -262,7 +262,7 @@ The findings T1 to T7 of the trim's review, as they stand in this project.
 ctia schematic on sky130A
 -------------------------
 
-Simulating the ctia schematic over the CI corners, with a loop-gain test and a sizing model beside it, turned up the cases below.
+Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizing model and the pulse benches beside it, turned up the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +318,23 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test and a s
      - serious
      - The pair at L = 0.25 um raises its source, and its drain now has 281 mV at ss_hot.
      - The sizing code's headroom table at every point.
+   * - C10
+     - The gain ratio reads 30.0 at tt against 31 from the kit model's capacitor sums, 3.7 % under, of which about 1 % is R_F's droop in high gain during the 5 ns pulse.
+     - minor
+     - None: the row's window is 27 to 33 and every CI corner reads 28.6 to 30.0.
+     - tests/test_ratio.py, where the comparison with the capacitor sums is kept as a listed miss (strict xfail), and the swapped-mode reciprocal that passes.
+   * - C11
+     - The linear ranges read 2.5 uA in high gain and 77.5 uA in low gain against 10 and 300 uA. PRE and SH stay linear; OUT compresses. The pole-pair stage's pull-up carries RO's current as OUT rises, so MO1's current and with it the stage's loop gain fall, and the weak-inversion A2 pair compresses by about 9 % at the 41 mV that SH reaches at 10 uA.
+     - serious
+     - None yet. More pull-up current in the pole-pair stage (0.4 mA) brought the error at 10 uA from 28 % to 9 %, which is still out; A2 in stronger inversion costs noise at ss_hot. A class-AB pole-pair stage is the candidate.
+     - The linear_input_high_gain and linear_input_low_gain rows, listed as misses.
+   * - C12
+     - In 8 of 20 mismatch samples at tt the ratio bench's operating point is lost after the trim search's reset, although the transient operating point is asked for again: 4 runs abort with ngspice's timestep too small and 4 read nonsense. A reset between the gain modes lost it at ff_cold too. A 20 ns transient with a 20 us supply ramp brought the loss to 1 of 20 samples at ff_cold but took four times as long.
+     - serious
+     - The gain modes are switched by altering HG without a reset, which keeps the sample; the lost samples remain.
+     - The gain_ratio_mismatch row, listed as not measured.
+   * - C13
+     - The supply rejection at 10 MHz reads -8.7 dB at tt (-6.9 to -10.6 dB over the corners) against the 30 dB stretch goal: MP1's source is VDD while its gate follows IN through the coupling capacitor, so supply ripple is an input signal of the current-reuse pair.
+     - minor (stretch row)
+     - None yet.
+     - The psrr_10mhz stretch row.

@@ -14,9 +14,8 @@ xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
 * circuit and ngspice's own fallback can stop before the pair's bias servo has settled
 optran 0 0 1 100n 100u 0
 set sourcepath = ( $sourcepath $ROOT/benches/ctia )
+set trim_settle
 trim_search
-* the search ends with a reset, which drops the transient operating point
-optran 0 0 1 100n 100u 0
 ac dec 50 1meg 10g
 trim_f3db
 let bw_mhz = trim_f3db / 1e6
