@@ -294,7 +294,7 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
      - Every bench and the sizing code find the operating point by a 100 us transient from zero (optran), set again after the trim search's reset. signoff still notes a transient operating point on every bench.
      - tests/test_ctia.py's operating points and its start-up transient from zero at ss, -40 C, which must reach the operating point within 20 us.
    * - C5
-     - Eq. (2) of the lead paper reads 27 % above the transient's rise time, because this loop integrates onto C_H below the C_H-R_H corner and is not first-order.
+     - Eq. (2) of "A High-Sensitivity and Low-Walk Error LADAR Receiver for Military Application" (Section II-A) reads 27 % above the transient's rise time, because this loop integrates onto C_H below the C_H-R_H corner and is not first-order.
      - minor
      - None: the sizing code prints eq. (2) beside the chain's own rise time, which agrees within 9 %.
      - tests/test_sizing.py, where the eq. (2) comparison is kept as a listed miss (strict xfail).

@@ -43,7 +43,7 @@ NODES = ("IN", "PG", "XC", "X", "XF", "Y", "YZ", "PRE", "SH", "TA", "D1", "N1", 
          "PD", "PB", "HGB")
 
 # device, size, drain, gate, source; the rails and the servo's own nodes are AC ground, and the group's inner node
-# follows PRE through the group's 7.25 pF in high gain
+# follows PRE through the group in high gain
 DEVICES = (
     ("MN1", "input_n", "XC", "IN", "VSS"),
     ("MNC", "cascode", "X", "VCAS", "XC"),
