@@ -209,7 +209,8 @@ switching HG without a reset. The figures are from ``signoff run signoff/ctia_sk
 
 Both linear ranges miss. PRE and SH stay linear to 10 uA in high gain, but OUT compresses: the pole-pair stage's
 pull-up must carry RO's current as OUT rises, so MO1's current and the stage's loop gain fall, and the
-weak-inversion A2 pair compresses at the 41 mV that SH reaches at 10 uA (design review C11). The supply rejection is
+weak-inversion A2 pair adds about 5 %. In low gain A1's 0.3 mA output sink slews before 300 uA (design review
+C11). The supply rejection is
 poor because the input PMOS's source is VDD while its gate follows IN (C13). Of the 20 mismatch samples of the gain
 ratio, 12 read 29.9 to 30.3 and 8 lose their operating point (C12).
 
