@@ -326,7 +326,7 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
    * - C11
      - The linear ranges read 2.5 uA in high gain and 77.5 uA in low gain against 10 and 300 uA. In high gain PRE and SH stay linear and OUT compresses: the pole-pair stage's pull-up must carry RO's current as OUT rises, so MO1's current and the stage's loop gain fall (28 % at 10 uA), and the weak-inversion A2 pair adds about 5 %. In low gain A1's class-A output sink of 0.3 mA slews first: PRE must sink 300 uA through C_F and 77 uA into C_H, and reads 18 % high at 300 uA.
      - serious
-     - None yet. A study outside the project tried more pull-up current (0.6 mA left 5.7 % at 10 uA), a class-AB pull-up AC-coupled from N1 (2.6 % at 10 uA at tt), a narrower A2 pair and a 0.5 to 0.8 mA output sink (PRE within 2.3 to 0.55 % at 300 uA). No combination held the linear ranges at ss_hot together with the noise row, the trim's centre and the 4 mA supply; the best reached 8.4 uA and 310 uA at tt, 2.5 uA at ss_hot and 31.5 to 34.2 nA of noise. The candidates left are a class-AB output stage in A1 (MN3's gate AC-coupled from Y), a degenerated A2 pair and a class-AB pole-pair stage scaled so that tt trims to code 7.
+     - None yet. A study on copies of the block, not committed, tried more pull-up current (0.6 mA left 5.7 % at 10 uA), a class-AB pull-up AC-coupled from N1 (2.6 % at 10 uA at tt), a narrower A2 pair and a 0.5 to 0.8 mA output sink (PRE within 2.3 to 0.55 % at 300 uA). No combination held the linear ranges at ss_hot together with the noise row, the trim's centre and the 4 mA supply; the best reached 8.4 uA and 310 uA at tt, 2.5 uA at ss_hot and 31.5 to 34.2 nA of noise. The candidates left are a class-AB output stage in A1 (MN3's gate AC-coupled from Y), a degenerated A2 pair and a class-AB pole-pair stage scaled so that tt trims to code 7.
      - The linear_input_high_gain and linear_input_low_gain rows, listed as misses.
    * - C12
      - In 8 of 20 mismatch samples at tt the ratio bench's operating point is lost after the trim search's reset, although the transient operating point is asked for again: 4 runs abort with ngspice's timestep too small and 4 read nonsense. A reset between the gain modes lost it at ff_cold too. A 20 ns transient with a 20 us supply ramp brought the loss to 1 of 20 samples at ff_cold but took four times as long.
