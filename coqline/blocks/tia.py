@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import SimpleNamespace
 
 import jinja2
 
@@ -21,10 +22,6 @@ class Mos:
     w: float
     l: float
     m: int = 1
-
-    @property
-    def width(self):
-        return self.w * self.m
 
 
 @dataclass
@@ -57,17 +54,9 @@ class Ctia:
 
     def spice(self):
         template = jinja2.Template(TEMPLATE.read_text(), keep_trailing_newline=True, trim_blocks=True)
-        text = template.render(kit=self.kit.name, s=self._namespace(), mim=MIM, poly=POLY,
+        text = template.render(kit=self.kit.name, s=SimpleNamespace(**self.sizes), mim=MIM, poly=POLY,
                                shaper_resistor=self.shaper)
         return (self.trim.spice() if self.trim else "") + text
-
-    def _namespace(self):
-        class Namespace:
-            pass
-        namespace = Namespace()
-        for key, value in self.sizes.items():
-            setattr(namespace, key, value)
-        return namespace
 
     def write(self, folder):
         folder = Path(folder)
