@@ -209,9 +209,11 @@ switching HG without a reset. The figures are from ``signoff run signoff/ctia_sk
 
 Both linear ranges miss. PRE and SH stay linear to 10 uA in high gain, but OUT compresses: the pole-pair stage's
 pull-up must carry RO's current as OUT rises, so MO1's current and the stage's loop gain fall, and the
-weak-inversion A2 pair adds about 5 %. In low gain A1's 0.3 mA output sink slews before 300 uA (design review
-C11). The supply rejection is
-poor because the input PMOS's source is VDD while its gate follows IN (C13). Of the 20 mismatch samples of the gain
+weak-inversion A2 pair adds about 2 %. In low gain A1's 0.3 mA output sink slews before 300 uA. The current that the
+back end must deliver at the largest inputs is A2's own, about 0.2 mA, and the remedies studied so far (class-AB
+stages in A1 and in the pole pair, more A2 current) held both ranges only by missing the noise row at ss_hot, the
+supply or the low-gain phase margin (design review C11 and C14). The supply rejection is poor because the input
+PMOS's source is VDD while its gate follows IN (C13). Of the 20 mismatch samples of the gain
 ratio, 12 read 29.9 to 30.3 and 8 lose their operating point (C12).
 
 ``python doc/plots/ctia_pulse.py`` writes ``doc/plots/ctia_pulse.svg``: OUT at tt and code 7 for a 5 ns pulse of

@@ -324,9 +324,9 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
      - None: the row's window is 27 to 33 and every CI corner reads 28.6 to 30.0.
      - tests/test_ratio.py, where the comparison with the capacitor sums is kept as a listed miss (strict xfail), and the swapped-mode reciprocal that passes.
    * - C11
-     - The linear ranges read 2.5 uA in high gain and 77.5 uA in low gain against 10 and 300 uA. In high gain PRE and SH stay linear and OUT compresses: the pole-pair stage's pull-up must carry RO's current as OUT rises, so MO1's current and the stage's loop gain fall (28 % at 10 uA), and the weak-inversion A2 pair adds about 5 %. In low gain A1's class-A output sink of 0.3 mA slews first: PRE must sink 300 uA through C_F and 77 uA into C_H, and reads 18 % high at 300 uA.
+     - The linear ranges read 2.5 uA in high gain and 77.5 uA in low gain against 10 and 300 uA. In high gain PRE and SH stay linear and OUT compresses: the pole-pair stage's pull-up must carry RO's current as OUT rises, so MO1's current and the stage's loop gain fall (28 % at 10 uA), and the weak-inversion A2 pair adds about 2 % (1.6 % at tt and 2.5 % at ff_cold for 40 mV in a DC sweep of the pair). In low gain A1's class-A output sink of 0.3 mA slews first: PRE must sink 300 uA through C_F and 77 uA into C_H, and reads 18 % high at 300 uA.
      - serious
-     - None yet. A study on copies of the block, not committed, tried more pull-up current (0.6 mA left 5.7 % at 10 uA), a class-AB pull-up AC-coupled from N1 (2.6 % at 10 uA at tt), a narrower A2 pair and a 0.5 to 0.8 mA output sink (PRE within 2.3 to 0.55 % at 300 uA). No combination held the linear ranges at ss_hot together with the noise row, the trim's centre and the 4 mA supply; the best reached 8.4 uA and 310 uA at tt, 2.5 uA at ss_hot and 31.5 to 34.2 nA of noise. The candidates left are a class-AB output stage in A1 (MN3's gate AC-coupled from Y), a degenerated A2 pair and a class-AB pole-pair stage scaled so that tt trims to code 7.
+     - None yet. Both ranges need the back end to carry about 0.4 V at OUT, and the current it must then deliver is A2's, gm_A2 times SH (about 0.2 mA at 10 uA), whatever RO is: gm_A2 is held by the noise row and SH by the flat transimpedance. A lower RO only clamps OUT sooner (0.14 V at RO = 1.35 kOhm). Two studies on copies of the block, not committed, tried the remedies below; none held the ranges with the noise row at ss_hot, the 4 mA supply, the transimpedance window and the trim's centre together. The first tried more pull-up current (0.6 mA left 5.7 % at 10 uA), a class-AB pull-up AC-coupled from N1, a narrower A2 pair and a 0.5 to 0.8 mA output sink; its best was 8.4 uA and 310 uA at tt but 2.5 uA at ss_hot, with 31.5 to 34.2 nA of noise. The second, with the trim target measured again at tt and code 7 for each variant, made A1's output stage class-AB (MN4 with 0.1 mA, its gate AC-coupled from Y, beside a 0.1 mA sink), which held PRE within 1 % at 300 uA, and the pole-pair stage push-pull (a PMOS of 0.2 to 0.45 mA AC-coupled from N1), with A2 at 0.9 mA in 30 fingers. With 0.3 mA of push, 10 uA read -3.2 to -4.0 % and 300 uA -1.2 to -3.8 % at all three CI corners, but noise read 30.8 nA at ss_hot and the supply 3.98 mA; with 0.2 mA, noise read 29.9 nA and 10 uA -6.4 to -9.4 %. The class-AB A1 also cut the low-gain loop's phase margin to 36 to 40 degrees at codes 0 and 15, against 45. Left to try: a tail current for A2 that rises with temperature, so that its weak-inversion gm and the transimpedance spread less over the corners (25 to 38 kOhm now), and A1's compensation redone for the class-AB stage.
      - The linear_input_high_gain and linear_input_low_gain rows, listed as misses.
    * - C12
      - In 8 of 20 mismatch samples at tt the ratio bench's operating point is lost after the trim search's reset, although the transient operating point is asked for again: 4 runs abort with ngspice's timestep too small and 4 read nonsense. A reset between the gain modes lost it at ff_cold too. A 20 ns transient with a 20 us supply ramp brought the loss to 1 of 20 samples at ff_cold but took four times as long.
@@ -338,3 +338,8 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
      - minor (stretch row)
      - None yet.
      - The psrr_10mhz stretch row.
+   * - C14
+     - The back end sets much of the noise at ss_hot, where the plan budgeted 8 nA for A2. ngspice's own per-device contributions read, in nA of the 28.3 total (the noise bench at ss_hot, code 15, run through coqline.sim with a summary point added to its noise line): input NMOS 14.9, input PMOS 9.3, A2 loads 10.4 and 8.7, MO1 10.4, MO2 6.2, A2 pair 6.7 and 6.1, third stage 5.4. A2, its loads and the pole-pair stage together give about 20 nA. The pole-pair stage's share grows with its transconductance, because C_O1 must grow with the stage's loop gain to hold its Q.
+     - serious
+     - None yet. Any remedy of C11 that adds gm to the pole-pair stage spends this margin, which is what the second study of C11 ran into.
+     - The noise row at ss_hot; the sizing code's noise terms (tests/test_sizing.py compares them with these contributions).
