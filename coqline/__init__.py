@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 KITS = ("sky130A", "ihp-sg13g2")
+# kits whose primitives the generators can draw so far
 DRAWN_KITS = ("sky130A",)
 KIT_FOLDER = Path(__file__).parent / "kits"
 
@@ -62,8 +63,6 @@ def kit(name):
     known = ", ".join(KITS)
     if name not in KITS:
         raise KitError(f"unknown kit {name!r}; the known kits are {known}")
-    if name not in DRAWN_KITS:
-        raise KitError(f"kit {name!r} has no kit data yet; the kits with data are {', '.join(DRAWN_KITS)} (known: {known})")
     return load(KIT_FOLDER / f"{name}.toml", name)
 
 

@@ -8,9 +8,13 @@ its SPICE subcircuit, the device groups it drew and the rings it drew. ``cell.wr
 by a jinja2 template, and ``CELL.json`` with the record that the checks read. No kit cell, PCell or macro is
 copied or instanced.
 
-The kit is loaded with ``coqline.kit('sky130A')``. A name other than ``sky130A`` or ``ihp-sg13g2`` raises
-``KitError`` naming both, and so does a kit file that can't be read or lacks a section. ``ihp-sg13g2`` is a known
-kit whose data file is not written yet, and it is refused with its own message.
+The kit is loaded with ``coqline.kit('sky130A')`` or ``coqline.kit('ihp-sg13g2')``. Another name raises ``KitError``
+naming both, and so does a kit file that can't be read or lacks a section. The ihp-sg13g2 data file holds its
+layers from the kit's layer properties, its devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rhigh) and its
+rules by the names that the kit's KLayout DRC decks print, but no generator draws on it yet: every primitive
+refuses that kit with a ``RequestError``. The kit has no local interconnect, since Cont lands on Metal1 directly,
+and its MIM capacitor lies between Metal5 and TopMetal1, so the row drawer's contact stack and the capacitor array
+need their own forms there.
 
 The row drawer
 --------------

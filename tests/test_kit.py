@@ -29,9 +29,8 @@ def test_unknown_kit_names_the_known_ones(name, tmp_path, monkeypatch):
     assert not list(tmp_path.iterdir())
 
 
-def test_kit_without_data_yet_is_refused_clearly():
-    with pytest.raises(coqline.KitError, match="no kit data yet"):
-        coqline.kit("ihp-sg13g2")
+def test_second_kit_loads_by_name():
+    assert coqline.kit("ihp-sg13g2").name == "ihp-sg13g2"
 
 
 @pytest.mark.parametrize("case", ["garbled_kit.toml", "broken_syntax_kit.toml", "no_such_kit.toml"])

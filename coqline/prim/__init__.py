@@ -1,5 +1,6 @@
 import math
 
+import coqline
 from coqline.layout import Cell, Device
 from coqline.prim import row
 
@@ -8,7 +9,14 @@ class RequestError(ValueError):
     pass
 
 
+def drawn(k):
+    """Refuse a kit whose layer stack the generators don't draw yet."""
+    if k.name not in coqline.DRAWN_KITS:
+        raise RequestError(f"no primitive is drawn on {k.name} yet; the kits drawn so far are {', '.join(coqline.DRAWN_KITS)}")
+
+
 def _check_size(k, kind, w, l, fingers):
+    drawn(k)
     device = k.device(kind)
     for name, value in (("w", w), ("l", l)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
@@ -161,6 +169,7 @@ def guard_ring(k, around, tap="p", net=None, space=1.0, name=None):
     their body net (B, else the rail) and strapped in met1 to the inner body taps; a p ring around anything else is
     on VSS and an n ring on VDD, each with a pin of its own. An n ring around cells that are all PMOS shares their
     n-well; around anything else its own well ring keeps the well spacing, and space grows where it must."""
+    drawn(k)
     if not isinstance(around, Cell):
         raise RequestError(f"around must be a drawn cell, not {around!r}")
     if tap not in ("p", "n"):

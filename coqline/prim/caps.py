@@ -1,7 +1,7 @@
 import math
 
 from coqline.layout import Cell, Device
-from coqline.prim import RequestError
+from coqline.prim import RequestError, drawn
 from coqline.sizing import passives
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -74,6 +74,7 @@ def cap_array(k, unit_ff=250, groups=(1, 30), name=None):
     Top plates join on met4 tracks along the upper edge of each row and run left to met3 trunks, bottom plates join
     on met2 tracks along the lower edge and run right to trunks on the other side, so that no top wire runs beside
     a bottom wire. Dummies have both plates on VSS, whose trunk is on the left."""
+    drawn(k)
     if isinstance(unit_ff, bool) or not isinstance(unit_ff, (int, float)) or not math.isfinite(unit_ff) or unit_ff <= 0:
         raise RequestError(f"unit_ff must be a positive number of fF, not {unit_ff!r}")
     try:

@@ -73,6 +73,7 @@ def _enclosure(k, metal, via):
 def shield(k, net="IN", length=100.0, width=0.3, space=0.5, layer="met2", name=None):
     """A straight route of net on layer with VSS metal beside it on both sides, space um away, and over it on the
     metal above, the side shields joined to the top one by a row of vias each: ports net and VSS."""
+    prim.drawn(k)
     if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
         raise prim.RequestError(f"net must be a plain net name, not {net!r}")
     if net.upper() == "VSS":

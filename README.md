@@ -3,9 +3,9 @@
 coqline draws, nets and verifies the front end of a pulsed time-of-flight LADAR receiver on two open PDKs,
 SKY130 (sky130A, 1.8 V) and IHP SG13G2 (ihp-sg13g2, 1.2 V). Every layout is drawn with gdstk by the project's own
 generators from one data file per kit, and every schematic netlist is written from the request, never read back
-from the layout. This release holds the kit data of sky130A, its matched primitives (transistor, matched pair,
+from the layout. This release holds the kit data of both kits, the sky130A matched primitives (transistor, matched pair,
 current mirror and guard ring) and its passive primitives (MIM capacitor array, serpentine resistor and shielded
-route). The charge amplifier (ctia) exists as a schematic on sky130A, with its sizing model and benches; its layout and
+route); no primitive is drawn on ihp-sg13g2 yet. The charge amplifier (ctia) exists as a schematic on sky130A, with its sizing model and benches; its layout and
 the discriminator are not built yet. What is still open is
 listed in `signoff/pending`.
 
