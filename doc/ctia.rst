@@ -213,8 +213,8 @@ weak-inversion A2 pair adds about 2 %. In low gain A1's 0.3 mA output sink slews
 back end must deliver at the largest inputs is A2's own, about 0.2 mA, and the remedies studied so far (class-AB
 stages in A1 and in the pole pair, more A2 current) held both ranges only by missing the noise row at ss_hot, the
 supply or the low-gain phase margin (design review C11 and C14). The supply rejection is poor because the input
-PMOS's source is VDD while its gate follows IN (C13). Of the 20 mismatch samples of the gain
-ratio, 12 read 29.9 to 30.3 and 8 lose their operating point (C12).
+PMOS's source is VDD while its gate follows IN (C13). The 20 fixed-seed mismatch samples of the
+gain ratio at tt read 29.73 to 30.27.
 
 ``python doc/plots/ctia_pulse.py`` writes ``doc/plots/ctia_pulse.svg``: OUT at tt and code 7 for a 5 ns pulse of
 10 uA in high gain and of 300 uA in low gain, the two ranges that the rows ask for, so both show their compression.
@@ -290,8 +290,8 @@ Limitations
 -----------
 
 * ngspice's gmin and source stepping fail on this circuit, so every bench finds its operating point by a 100 us
-  transient from zero (``optran``), which signoff notes as a transient operating point (design review C4).
-* No row is signed off before the layout exists. The linear ranges miss on the schematic, and the mismatch row of
-  the gain ratio is not measured (see Pulse figures).
+  transient from zero in 10 ns steps (``optran``), which signoff notes as a transient operating point (design
+  review C4). At 100 ns steps some mismatch samples ended it in a wrong state (C12).
+* No row is signed off before the layout exists. The linear ranges miss on the schematic (see Pulse figures).
 * ngspice drops the body tempco and the body's thermal noise of res_xhigh_po (design review P1 and C7), so the
   bench figures above miss up to 5 nA of noise at the hot points that the sizing model's part view carries.

@@ -291,7 +291,7 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
    * - C4
      - ngspice's gmin and source stepping fail on this circuit, and its transient fallback can stop before the bias servo settles: 5.4 mA in the pair at ff, 85 C, and a drifting baseline that read zt as 29.0 kOhm instead of 27.7 at tt and hid the ringing of C3.
      - serious
-     - Every bench and the sizing code find the operating point by a 100 us transient from zero (optran), set again after the trim search's reset. signoff still notes a transient operating point on every bench.
+     - Every bench and the sizing code find the operating point by a 100 us transient from zero in 10 ns steps (optran, C12), set again after the trim search's reset. signoff still notes a transient operating point on every bench.
      - tests/test_ctia.py's operating points and its start-up transient from zero at ss, -40 C, which must reach the operating point within 20 us.
    * - C5
      - Eq. (2) of "A High-Sensitivity and Low-Walk Error LADAR Receiver for Military Application" (Section II-A) reads 27 % above the transient's rise time, because this loop integrates onto C_H below the C_H-R_H corner and is not first-order.
@@ -329,10 +329,10 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
      - None yet. Both ranges need the back end to carry about 0.4 V at OUT, and the current it must then deliver is A2's, gm_A2 times SH (about 0.2 mA at 10 uA), whatever RO is: gm_A2 is held by the noise row and SH by the flat transimpedance. A lower RO only clamps OUT sooner (0.14 V at RO = 1.35 kOhm). Two studies on copies of the block, not committed, tried the remedies below; none held the ranges with the noise row at ss_hot, the 4 mA supply, the transimpedance window and the trim's centre together. The first tried more pull-up current (0.6 mA left 5.7 % at 10 uA), a class-AB pull-up AC-coupled from N1, a narrower A2 pair and a 0.5 to 0.8 mA output sink; its best was 8.4 uA and 310 uA at tt but 2.5 uA at ss_hot, with 31.5 to 34.2 nA of noise. The second, with the trim target measured again at tt and code 7 for each variant, made A1's output stage class-AB (MN4 with 0.1 mA, its gate AC-coupled from Y, beside a 0.1 mA sink), which held PRE within 1 % at 300 uA, and the pole-pair stage push-pull (a PMOS of 0.2 to 0.45 mA AC-coupled from N1), with A2 at 0.9 mA in 30 fingers. With 0.3 mA of push, 10 uA read -3.2 to -4.0 % and 300 uA -1.2 to -3.8 % at all three CI corners, but noise read 30.8 nA at ss_hot and the supply 3.98 mA; with 0.2 mA, noise read 29.9 nA and 10 uA -6.4 to -9.4 %. The class-AB A1 also cut the low-gain loop's phase margin to 36 to 40 degrees at codes 0 and 15, against 45. Left to try: a tail current for A2 that rises with temperature, so that its weak-inversion gm and the transimpedance spread less over the corners (25 to 38 kOhm now), and A1's compensation redone for the class-AB stage.
      - The linear_input_high_gain and linear_input_low_gain rows, listed as misses.
    * - C12
-     - In 8 of 20 mismatch samples at tt the ratio bench's operating point is lost after the trim search's reset, although the transient operating point is asked for again: 4 runs abort with ngspice's timestep too small and 4 read nonsense. A reset between the gain modes lost it at ff_cold too. A 20 ns transient with a 20 us supply ramp brought the loss to 1 of 20 samples at ff_cold but took four times as long.
+     - In 8 of 20 mismatch samples at tt the ratio bench's operating point was lost after the trim search's reset: 4 runs aborted with ngspice's timestep too small and 4 read nonsense. The loss came from the transient operating point's 100 ns step. A probe of the ratio bench's start on seeds 1 to 60 in both gain modes lost 16 of 120 runs at that step, 3 at 50 ns, 2 with the Gear method at 100 ns, and none at 30 ns or 10 ns at tt, nor at 30 ns at ss_hot and ff_cold. The finer steps follow the power-up more closely and found no wrong state in any run, so the loss is the integrator's and not a second state of the circuit.
      - serious
-     - The gain modes are switched by altering HG without a reset, which keeps the sample; the lost samples remain.
-     - The gain_ratio_mismatch row, listed as not measured.
+     - Every ctia bench, test deck and the sizing code take the transient operating point in 10 ns steps. The gain modes are still switched by altering HG without a reset, which keeps the sample.
+     - The gain_ratio_mismatch row on 20 fixed-seed samples.
    * - C13
      - The supply rejection at 10 MHz reads -8.7 dB at tt (-6.9 to -10.6 dB over the corners) against the 30 dB stretch goal: MP1's source is VDD while its gate follows IN through the coupling capacitor, so supply ripple is an input signal of the current-reuse pair.
      - minor (stretch row)

@@ -12,7 +12,7 @@ HEADER = ".subckt ctia " + " ".join(tia.PORTS) + "\n"
 
 # gmin stepping never converges on the ctia, so the benches' copies go straight to source stepping, which finds the
 # same operating point in a third of the time
-SOLVER = "optran 0 0 1 100n 100u 0\n"
+SOLVER = "optran 0 0 1 10n 100u 0\n"
 
 # the CI corners with their own R and C, and the two crossings of supply and temperature with nominal R and C
 CORNERS = {"tt": "tt", "ss_hot": "ss_hot", "ff_cold": "ff_cold",

@@ -13,7 +13,7 @@ xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
 .control
 * the operating point is found by a 100 us transient from zero, because gmin and source stepping fail on this
 * circuit and ngspice's own fallback can stop before the pair's bias servo has settled
-optran 0 0 1 100n 100u 0
+optran 0 0 1 10n 100u 0
 set sourcepath = ( $sourcepath $ROOT/benches/ctia )
 set trim_settle
 trim_search

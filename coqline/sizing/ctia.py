@@ -241,7 +241,7 @@ def deck(k, block):
         lines += [f"v{tag}_g {tag}_g 0 0 ac 1", f"v{tag}_s {tag}_s 0 0", f"v{tag}_d {tag}_d 0 0",
                   f"h{tag} {tag}_o 0 v{tag}_d 1", " ".join(words)]
     # a transient from zero finds the operating point, as in the benches; ngspice's own fallback can stop unsettled
-    lines += [".control", "optran 0 0 1 100n 100u 0", "op"]
+    lines += [".control", "optran 0 0 1 10n 100u 0", "op"]
     nodes = sorted({node for _, _, *terminals in devices.values() for node in terminals[:3]} - {"VSS"})
     for node in nodes:
         lines += [f"let v_{node.lower()} = {_node(node)}", f"print v_{node.lower()}"]

@@ -20,7 +20,7 @@ cp in 0 2.5p
 cl out 0 0.5p
 xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
 .control
-optran 0 0 1 100n 100u 0
+optran 0 0 1 10n 100u 0
 tran 25p 60n
 wrdata {out} v(out)
 .endc

@@ -10,7 +10,7 @@ cl out 0 0.5p
 xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 vb2t ctia
 
 .control
-optran 0 0 1 100n 100u 0
+optran 0 0 1 10n 100u 0
 
 * signal through C_H with VB2T quiet
 ac dec 20 1meg 200meg

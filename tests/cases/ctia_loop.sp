@@ -10,7 +10,7 @@ vtian pre prex dc 0 ac 0
 itian 0 prex dc 0 ac 0
 
 .control
-optran 0 0 1 100n 100u 0
+optran 0 0 1 10n 100u 0
 
 * high gain, voltage injection and then current injection into PREX
 alter @vtian[acmag] = 1

@@ -13,7 +13,7 @@ cl out 0 0.5p
 xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
 
 .control
-optran 0 0 1 100n 100u 0
+optran 0 0 1 10n 100u 0
 op
 let idd = -i(vdd)
 let reference = abs(@m.xdut.xmb0.msky130_fd_pr__nfet_01v8[id])
