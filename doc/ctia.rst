@@ -290,7 +290,7 @@ Limitations
 -----------
 
 * ngspice's gmin and source stepping fail on this circuit, so every bench finds its operating point by a 100 us
-  transient from zero in 10 ns steps (``optran``), which signoff notes as a transient operating point (design
+  transient in 10 ns steps from where source stepping stalls (``optran``), which signoff notes as a transient operating point (design
   review C4). At 100 ns steps some mismatch samples ended it in a wrong state (C12).
 * No row is signed off before the layout exists. The linear ranges miss on the schematic (see Pulse figures).
 * ngspice drops the body tempco and the body's thermal noise of res_xhigh_po (design review P1 and C7), so the

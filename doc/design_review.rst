@@ -291,7 +291,7 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
    * - C4
      - ngspice's gmin and source stepping fail on this circuit, and its transient fallback can stop before the bias servo settles: 5.4 mA in the pair at ff, 85 C, and a drifting baseline that read zt as 29.0 kOhm instead of 27.7 at tt and hid the ringing of C3.
      - serious
-     - Every bench and the sizing code find the operating point by a 100 us transient from zero in 10 ns steps (optran, C12), set again after the trim search's reset. signoff still notes a transient operating point on every bench.
+     - Every bench and the sizing code find the operating point by a 100 us transient in 10 ns steps from where source stepping stalls (optran, C12), set again after the trim search's reset. signoff still notes a transient operating point on every bench.
      - tests/test_ctia.py's operating points and its start-up transient from zero at ss, -40 C, which must reach the operating point within 20 us.
    * - C5
      - Eq. (2) of "A High-Sensitivity and Low-Walk Error LADAR Receiver for Military Application" (Section II-A) reads 27 % above the transient's rise time, because this loop integrates onto C_H below the C_H-R_H corner and is not first-order.
@@ -329,7 +329,7 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
      - None yet. Both ranges need the back end to carry about 0.4 V at OUT, and the current it must then deliver is A2's, gm_A2 times SH (about 0.2 mA at 10 uA), whatever RO is: gm_A2 is held by the noise row and SH by the flat transimpedance. A lower RO only clamps OUT sooner (0.14 V at RO = 1.35 kOhm). Two studies on copies of the block, not committed, tried the remedies below; none held the ranges with the noise row at ss_hot, the 4 mA supply, the transimpedance window and the trim's centre together. The first tried more pull-up current (0.6 mA left 5.7 % at 10 uA), a class-AB pull-up AC-coupled from N1, a narrower A2 pair and a 0.5 to 0.8 mA output sink; its best was 8.4 uA and 310 uA at tt but 2.5 uA at ss_hot, with 31.5 to 34.2 nA of noise. The second, with the trim target measured again at tt and code 7 for each variant, made A1's output stage class-AB (MN4 with 0.1 mA, its gate AC-coupled from Y, beside a 0.1 mA sink), which held PRE within 1 % at 300 uA, and the pole-pair stage push-pull (a PMOS of 0.2 to 0.45 mA AC-coupled from N1), with A2 at 0.9 mA in 30 fingers. With 0.3 mA of push, 10 uA read -3.2 to -4.0 % and 300 uA -1.2 to -3.8 % at all three CI corners, but noise read 30.8 nA at ss_hot and the supply 3.98 mA; with 0.2 mA, noise read 29.9 nA and 10 uA -6.4 to -9.4 %. The class-AB A1 also cut the low-gain loop's phase margin to 36 to 40 degrees at codes 0 and 15, against 45. Left to try: a tail current for A2 that rises with temperature, so that its weak-inversion gm and the transimpedance spread less over the corners (25 to 38 kOhm now), and A1's compensation redone for the class-AB stage.
      - The linear_input_high_gain and linear_input_low_gain rows, listed as misses.
    * - C12
-     - In 8 of 20 mismatch samples at tt the ratio bench's operating point was lost after the trim search's reset: 4 runs aborted with ngspice's timestep too small and 4 read nonsense. The loss came from the transient operating point's 100 ns step. A probe of the ratio bench's start on seeds 1 to 60 in both gain modes lost 16 of 120 runs at that step, 3 at 50 ns, 2 with the Gear method at 100 ns, and none at 30 ns or 10 ns at tt, nor at 30 ns at ss_hot and ff_cold. The finer steps follow the power-up more closely and found no wrong state in any run, so the loss is the integrator's and not a second state of the circuit.
+     - In 8 of 20 mismatch samples at tt the ratio bench's operating point was lost after the trim search's reset: 4 runs aborted with ngspice's timestep too small and 4 read nonsense. Source stepping stalls near 70 % of the supply, where the bias servo leaves its rail, and the transient that then sets the operating point took 100 ns steps, in which newton put over 20 V across RO's body segments, where res_xhigh_po's voltage coefficient turns the body negative (-85 Ohm in one sample), and stayed there. A probe of the ratio bench's start on seeds 1 to 60 in both gain modes lost 16 of 120 runs at that step, 3 at 50 ns, 2 with the Gear method at 100 ns, and none at 30 ns or 10 ns at tt, nor at 30 ns at ss_hot and ff_cold. Power-up with supply ramps of 200 ns to 200 us, and VB1 forced to either rail for 5 us, returned every failing sample to the same operating point, so the circuit has no second state.
      - serious
      - Every ctia bench, test deck and the sizing code take the transient operating point in 10 ns steps. The gain modes are still switched by altering HG without a reset, which keeps the sample.
      - The gain_ratio_mismatch row on 20 fixed-seed samples.
@@ -343,3 +343,13 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
      - serious
      - None yet. Any remedy of C11 that adds gm to the pole-pair stage spends this margin, which is what the second study of C11 ran into.
      - The noise row at ss_hot; the sizing code's noise terms (tests/test_sizing.py compares them with these contributions).
+   * - C15
+     - Mismatch slows some parts beyond the trim's reach. Over 20 fixed-seed samples the search at tt ends anywhere from code 4 to 15 and OUT's baseline lies from 0.58 to 0.78 V (the ratio bench in signoff run signoff/ctia_sky130.toml). At ss_hot, where the nominal part already ends on code 15, 4 of the 19 samples that ran read 89.9 to 99.2 MHz, under the 100 MHz row (signoff sim signoff/ctia_sky130.toml ac --corner ss_hot --schematic --samples 20). The 20th stopped on an ngspice error in the band-edge interpolation of one trim trial (a value of 2.4e202), not traced yet.
+     - serious
+     - None yet. The bandwidth row has no mismatch samples in the specification, so no CI run sees this. The spread of the baseline points at A2 and the pole-pair stage, whose offset sets MO1's current and so the pole pair's speed. The cause is not traced yet, and a trim that also scales the pole pair (C8) would widen the reach.
+     - The run named here, kept on the pending list under the bandwidth row.
+   * - C16
+     - At ss, -40 C and 1.62 V, a crossing outside the CI corners, the gain ratio read 6.19 with a sane operating point, because the low-gain step was 6.0 mV instead of about 1.2 mV.
+     - serious
+     - None yet. The cause is not traced. The low-gain group's switch at low supply and cold is the first suspect.
+     - The crossings study, on the pending list as release:crossings.

@@ -10,8 +10,9 @@ cl out 0 0.5p
 xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
 
 .control
-* the operating point is found by a 100 us transient from zero, because gmin and source stepping fail on this
-* circuit and ngspice's own fallback can stop before the pair's bias servo has settled; a reset drops it
+* source stepping stalls near 70 % of the supply, where the bias servo leaves its rail, so a 100 us transient
+* from there sets the operating point, in 10 ns steps because at 100 ns newton can put over 20 V across RO's body,
+* where res_xhigh_po's voltage coefficient turns it negative, and the run stays on that false state; a reset drops it
 optran 0 0 1 10n 100u 0
 set sourcepath = ( $sourcepath $ROOT/benches/ctia )
 set trim_settle
