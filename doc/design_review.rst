@@ -349,7 +349,7 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
      - None yet. The bandwidth row has no mismatch samples in the specification, so no CI run sees this. The spread of the baseline points at A2 and the pole-pair stage, whose offset sets MO1's current and so the pole pair's speed. The cause is not traced yet, and a trim that also scales the pole pair (C8) would widen the reach.
      - The run named here, kept on the pending list under the bandwidth row.
    * - C16
-     - At ss, -40 C and 1.62 V, a crossing outside the CI corners, the gain ratio read 6.19 with a sane operating point, because the low-gain step was 6.0 mV instead of about 1.2 mV.
+     - At ss, -40 C and 1.62 V, a crossing outside the CI corners, the gain ratio reads 6.2 to 6.6 instead of 30, with a sane operating point. The low-gain group's NMOS switch MSW has its source at IN (0.82 V there) and its gate at VDD, so its V_GS of 0.80 V lies under its V_TH of 0.91 V, which the body effect raises at -40 C. Its conductance is 0.6 mS against 53.5 mS at tt, and the 7.5 pF group hangs off IN through it (the ratio bench at that crossing through coqline.sim, with an operating point printed after HG is lowered).
      - serious
-     - None yet. The cause is not traced. The low-gain group's switch at low supply and cold is the first suspect.
+     - None yet. A switch that stays on at the lowest supply and cold, such as a CMOS gate, a low-threshold device or a boosted gate, is the fix to try, with its capacitance at IN counted in the noise.
      - The crossings study, on the pending list as release:crossings.
