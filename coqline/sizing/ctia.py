@@ -240,7 +240,7 @@ def deck(k, block):
         words[4] = "vdd" if kind == "pfet" else "0"
         lines += [f"v{tag}_g {tag}_g 0 0 ac 1", f"v{tag}_s {tag}_s 0 0", f"v{tag}_d {tag}_d 0 0",
                   f"h{tag} {tag}_o 0 v{tag}_d 1", " ".join(words)]
-    # a transient from zero finds the operating point, as in the benches; ngspice's own fallback can stop unsettled
+    # a transient in 10 ns steps sets the operating point, as in the benches (design review C12)
     lines += [".control", "optran 0 0 1 10n 100u 0", "op"]
     nodes = sorted({node for _, _, *terminals in devices.values() for node in terminals[:3]} - {"VSS"})
     for node in nodes:

@@ -9,7 +9,7 @@ xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
 
 .control
 * newton and gmin stepping never converge on the ctia, and at ff and 85 C source stepping fails too, after which
-* ngspice takes the end of a transient as the operating point. That transient runs 1000 steps to 100 us because its
+* ngspice takes the end of a transient as the operating point. That transient runs 10000 steps to 100 us because its
 * default 10 us ends before PG has settled through RB1.
 optran 0 0 1 10n 100u 0
 op
