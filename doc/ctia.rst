@@ -212,7 +212,8 @@ pull-up must carry RO's current as OUT rises, so MO1's current and the stage's l
 weak-inversion A2 pair adds about 2 %. In low gain A1's 0.3 mA output sink slews before 300 uA. The current that the
 back end must deliver at the largest inputs is A2's own, about 0.2 mA, and the remedies studied so far (class-AB
 stages in A1 and in the pole pair, more A2 current) held both ranges only by missing the noise row at ss_hot, the
-supply or the low-gain phase margin (design review C11 and C14). The supply rejection is poor because the input
+supply or the low-gain phase margin (design review C11 and C14). Both rows are therefore listed as out of reach
+with the best figures above. The supply rejection is poor because the input
 PMOS's source is VDD while its gate follows IN (C13). The 20 fixed-seed mismatch samples of the
 gain ratio at tt read 29.73 to 30.27.
 
@@ -292,6 +293,6 @@ Limitations
 * ngspice's gmin and source stepping fail on this circuit, so every bench finds its operating point by a 100 us
   transient in 10 ns steps from where source stepping stalls (``optran``), which signoff notes as a transient operating point (design
   review C4). At 100 ns steps some mismatch samples ended it in a wrong state (C12).
-* No row is signed off before the layout exists. The linear ranges miss on the schematic (see Pulse figures).
+* No row is signed off before the layout exists. The linear ranges miss on the schematic and are listed as out of reach (see Pulse figures).
 * ngspice drops the body tempco and the body's thermal noise of res_xhigh_po (design review P1 and C7), so the
   bench figures above miss up to 5 nA of noise at the hot points that the sizing model's part view carries.

@@ -326,8 +326,8 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
    * - C11
      - The linear ranges read 2.5 uA in high gain and 77.5 uA in low gain against 10 and 300 uA. In high gain PRE and SH stay linear and OUT compresses: the pole-pair stage's pull-up must carry RO's current as OUT rises, so MO1's current and the stage's loop gain fall (28 % at 10 uA), and the weak-inversion A2 pair adds about 2 % (1.6 % at tt and 2.5 % at ff_cold for 40 mV in a DC sweep of the pair). In low gain A1's class-A output sink of 0.3 mA slews first: PRE must sink 300 uA through C_F and 77 uA into C_H, and reads 18 % high at 300 uA.
      - serious
-     - None yet. Both ranges need the back end to carry about 0.4 V at OUT, and the current it must then deliver is A2's, gm_A2 times SH (about 0.2 mA at 10 uA), whatever RO is: gm_A2 is held by the noise row and SH by the flat transimpedance. A lower RO only clamps OUT sooner (0.14 V at RO = 1.35 kOhm). Two studies on copies of the block, not committed, tried the remedies below; none held the ranges with the noise row at ss_hot, the 4 mA supply, the transimpedance window and the trim's centre together. The first tried more pull-up current (0.6 mA left 5.7 % at 10 uA), a class-AB pull-up AC-coupled from N1, a narrower A2 pair and a 0.5 to 0.8 mA output sink; its best was 8.4 uA and 310 uA at tt but 2.5 uA at ss_hot, with 31.5 to 34.2 nA of noise. The second, with the trim target measured again at tt and code 7 for each variant, made A1's output stage class-AB (MN4 with 0.1 mA, its gate AC-coupled from Y, beside a 0.1 mA sink), which held PRE within 1 % at 300 uA, and the pole-pair stage push-pull (a PMOS of 0.2 to 0.45 mA AC-coupled from N1), with A2 at 0.9 mA in 30 fingers. With 0.3 mA of push, 10 uA read -3.2 to -4.0 % and 300 uA -1.2 to -3.8 % at all three CI corners, but noise read 30.8 nA at ss_hot and the supply 3.98 mA; with 0.2 mA, noise read 29.9 nA and 10 uA -6.4 to -9.4 %. The class-AB A1 also cut the low-gain loop's phase margin to 36 to 40 degrees at codes 0 and 15, against 45. Left to try: a tail current for A2 that rises with temperature, so that its weak-inversion gm and the transimpedance spread less over the corners (25 to 38 kOhm now), and A1's compensation redone for the class-AB stage.
-     - The linear_input_high_gain and linear_input_low_gain rows, listed as misses.
+     - None. Both rows are listed on the pending list as out of reach, each with its best figure, after the analysis and the two studies below. Both ranges need the back end to carry about 0.4 V at OUT, and the current it must then deliver is A2's, gm_A2 times SH (about 0.2 mA at 10 uA), whatever RO is: gm_A2 is held by the noise row and SH by the flat transimpedance. A lower RO only clamps OUT sooner (0.14 V at RO = 1.35 kOhm). Two studies on copies of the block, not committed, tried the remedies below; none held the ranges with the noise row at ss_hot, the 4 mA supply, the transimpedance window and the trim's centre together. The first tried more pull-up current (0.6 mA left 5.7 % at 10 uA), a class-AB pull-up AC-coupled from N1, a narrower A2 pair and a 0.5 to 0.8 mA output sink; its best was 8.4 uA and 310 uA at tt but 2.5 uA at ss_hot, with 31.5 to 34.2 nA of noise. The second, with the trim target measured again at tt and code 7 for each variant, made A1's output stage class-AB (MN4 with 0.1 mA, its gate AC-coupled from Y, beside a 0.1 mA sink), which held PRE within 1 % at 300 uA, and the pole-pair stage push-pull (a PMOS of 0.2 to 0.45 mA AC-coupled from N1), with A2 at 0.9 mA in 30 fingers. With 0.3 mA of push, 10 uA read -3.2 to -4.0 % and 300 uA -1.2 to -3.8 % at all three CI corners, but noise read 30.8 nA at ss_hot and the supply 3.98 mA; with 0.2 mA, noise read 29.9 nA and 10 uA -6.4 to -9.4 %. The class-AB A1 also cut the low-gain loop's phase margin to 36 to 40 degrees at codes 0 and 15, against 45. Left to try: a tail current for A2 that rises with temperature, so that its weak-inversion gm and the transimpedance spread less over the corners (25 to 38 kOhm now), and A1's compensation redone for the class-AB stage.
+     - The linear_input_high_gain and linear_input_low_gain rows, listed as out of reach.
    * - C12
      - In 8 of 20 mismatch samples at tt the ratio bench's operating point was lost after the trim search's reset: 4 runs aborted with ngspice's timestep too small and 4 read nonsense. Source stepping stalls near 70 % of the supply, where the bias servo leaves its rail, and the transient that then sets the operating point took 100 ns steps, in which newton put over 20 V across RO's body segments, where res_xhigh_po's voltage coefficient turns the body negative (-85 Ohm in one sample), and stayed there. A probe of the ratio bench's start on seeds 1 to 60 in both gain modes lost 16 of 120 runs at that step, 3 at 50 ns, 2 with the Gear method at 100 ns, and none at 30 ns or 10 ns at tt, nor at 30 ns at ss_hot and ff_cold. Power-up with supply ramps of 200 ns to 200 us, and VB1 forced to either rail for 5 us, returned every failing sample to the same operating point, so the circuit has no second state.
      - serious
