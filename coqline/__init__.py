@@ -27,12 +27,33 @@ class Kit:
     devices: dict
     rules: dict = field(repr=False)
     capacitance: dict = field(default_factory=dict, repr=False)
+    aliases: dict = field(default_factory=dict, repr=False)
+    unit: str = ""
+
+    def own(self, name):
+        """The kit's own name for a layer or rule that the generators name as sky130A does."""
+        return self.aliases.get(name, name)
 
     def rule(self, name):
-        return self.rules[name]["value"]
+        return self.rules[self.own(name)]["value"]
+
+    def cite(self, name):
+        """The rule's name as the kit's decks print it."""
+        return self.rules[self.own(name)]["rule"]
+
+    def has(self, name):
+        """Whether the kit has this layer or rule; an alias to "" marks one that the kit lacks."""
+        own = self.own(name)
+        return bool(own) and (own in self.layers or own in self.rules)
 
     def layer(self, name):
-        return tuple(self.layers[name])
+        return tuple(self.layers[self.own(name)])
+
+    def pin_layer(self, name):
+        return tuple(self.pins[self.own(name)])
+
+    def label_layer(self, name):
+        return tuple(self.labels[self.own(name)])
 
     def device(self, kind):
         if kind not in self.devices:
@@ -84,4 +105,9 @@ def load(path, name=None):
     for key, pair in {**data["layers"], **data["labels"], **data["pins"]}.items():
         if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(n, int) and 0 <= n < 65536 for n in pair)):
             raise KitError(f"kit file {path}: layer {key} must be [layer, datatype]; the known kits are {known}")
-    return Kit(**{key: data[key] for key in needed}, capacitance=data.get("capacitance", {}))
+    aliases = data.get("aliases", {})
+    for key, own in aliases.items():
+        if not isinstance(own, str) or (own and own not in data["layers"] and own not in data["rules"]):
+            raise KitError(f"kit file {path}: alias {key} names no layer or rule of the kit; the known kits are {known}")
+    return Kit(**{key: data[key] for key in needed}, capacitance=data.get("capacitance", {}), aliases=aliases,
+               unit=data.get("unit", ""))

@@ -9,7 +9,7 @@ SUBCKT = jinja2.Template(
     """* {{ note }}
 .subckt {{ name }} {{ ports | join(' ') }}
 {% for device in devices -%}
-X{{ device.name }} {{ device.nets | join(' ') }} {{ device.model }} W={{ '%g' % device.w }} L={{ '%g' % device.l }} m={{ device.m }}
+X{{ device.name }} {{ device.nets | join(' ') }} {{ device.model }} W={{ '%g' % device.w }}{{ unit }} L={{ '%g' % device.l }}{{ unit }} m={{ device.m }}
 {% endfor -%}
 .ends {{ name }}
 """,
@@ -83,16 +83,16 @@ class Cell:
 
     def spice(self):
         note = f"{self.name} on {self.kit.name}, written by coqline from the request, not from the layout"
-        return SUBCKT.render(note=note, name=self.name, ports=self.ports, devices=self.devices)
+        return SUBCKT.render(note=note, name=self.name, ports=self.ports, devices=self.devices, unit=self.kit.unit)
 
     def top(self):
         """The cell with every pin drawn and labelled on metal, as a new gdstk cell."""
         top = self.gds.copy(self.name)
         for pin in self.pins:
             x0, y0, x1, y1 = pin.box
-            number, datatype = self.kit.pins[pin.layer]
+            number, datatype = self.kit.pin_layer(pin.layer)
             top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-            number, datatype = self.kit.labels[pin.layer]
+            number, datatype = self.kit.label_layer(pin.layer)
             top.add(gdstk.Label(pin.name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=datatype))
         return top
 

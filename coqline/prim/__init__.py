@@ -28,7 +28,7 @@ def _check_size(k, kind, w, l, fingers):
         if abs(k.snap(value) - value) > 1e-9:
             raise RequestError(f"{name} = {value} is off the {k.grid} um grid")
     if w > row.widest(k):
-        raise RequestError(f"a finger of w = {w} um can't keep its diffusion within {k.rules['latchup_tap_distance']['rule']} "
+        raise RequestError(f"a finger of w = {w} um can't keep its diffusion within {k.cite('latchup_tap_distance')} "
                            f"of the row's taps; use fingers of at most {row.widest(k)} um")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise RequestError(f"fingers must be a whole number of at least 1, not {fingers!r}")

@@ -15,7 +15,7 @@ def unit_side(k, unit_ff):
     """The side (um) of a square unit of unit_ff at the typical corner, from the kit model with its edge term."""
     side = k.snap(passives.read(k, "tt").side(unit_ff * 1e-15))
     if side < k.rule("capm_width"):
-        raise RequestError(f"a unit of {unit_ff} fF is {side} um wide, under {k.rules['capm_width']['rule']} "
+        raise RequestError(f"a unit of {unit_ff} fF is {side} um wide, under {k.cite('capm_width')} "
                            f"({k.rule('capm_width')} um)")
     return side
 

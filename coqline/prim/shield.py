@@ -84,9 +84,9 @@ def shield(k, net="IN", length=100.0, width=0.3, space=0.5, layer="met2", name=N
     least_width = k.rule(f"{layer}_width")
     least_space = k.rule(f"{layer}_space_wide" if wide else f"{layer}_space")
     if width < least_width:
-        raise prim.RequestError(f"width = {width} um is below {k.rules[f'{layer}_width']['rule']} ({least_width} um)")
+        raise prim.RequestError(f"width = {width} um is below {k.cite(f'{layer}_width')} ({least_width} um)")
     if space < least_space:
-        rule = k.rules[f"{layer}_space_wide" if wide else f"{layer}_space"]["rule"]
+        rule = k.cite(f"{layer}_space_wide" if wide else f"{layer}_space")
         reason = f" for a route wider than {k.rule(f'{layer}_wide')} um" if wide else ""
         raise prim.RequestError(f"space = {space} um is below {rule} ({least_space} um){reason}")
 
@@ -97,7 +97,7 @@ def shield(k, net="IN", length=100.0, width=0.3, space=0.5, layer="met2", name=N
     shortest = k.ceil(max(size + 2 * enclose, area / width, area / side, least_width))
     if length < shortest:
         raise prim.RequestError(f"length = {length} um is below the {shortest} um that a via in each side shield and "
-                                f"{k.rules[f'{layer}_area']['rule']} on the route need")
+                                f"{k.cite(f'{layer}_area')} on the route need")
 
     cell = Cell(k, name or f"shield_{net}_{layer}_l{_label(length)}_w{_label(width)}_s{_label(space)}", ports=[net, "VSS"])
     route = cell.rect(layer, 0, 0, length, width)
