@@ -6,7 +6,7 @@ from pathlib import Path
 
 KITS = ("sky130A", "ihp-sg13g2")
 # kits whose primitives the generators can draw so far
-DRAWN_KITS = ("sky130A",)
+DRAWN_KITS = ("sky130A", "ihp-sg13g2")
 KIT_FOLDER = Path(__file__).parent / "kits"
 
 

@@ -50,19 +50,12 @@ def test_sg13g2_loads(sg13g2):
         assert (sg13g2.root() / sg13g2.device(kind)["library"]).is_file()
 
 
-@pytest.mark.parametrize("draw", [
-    lambda k: prim.mos(k, 1.0, 0.5), lambda k: prim.pair(k, 1.0, 0.5), lambda k: prim.mirror(k),
-    lambda k: prim.cap_array(k), lambda k: prim.res_serp(k), lambda k: prim.shield(k)])
-def test_primitives_refuse_the_kit_until_they_draw_it(draw, tmp_path, monkeypatch):
+@pytest.mark.parametrize("draw", [lambda k: prim.cap_array(k), lambda k: prim.res_serp(k)])
+def test_passives_refuse_the_kit_until_they_draw_it(draw, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    with pytest.raises(prim.RequestError, match="no primitive is drawn on ihp-sg13g2"):
+    with pytest.raises(prim.RequestError, match="not drawn on ihp-sg13g2 yet"):
         draw(coqline.kit("ihp-sg13g2"))
     assert not list(tmp_path.iterdir())
-
-
-def test_guard_ring_refuses_the_kit(k):
-    with pytest.raises(prim.RequestError, match="no primitive is drawn on ihp-sg13g2"):
-        prim.guard_ring(coqline.kit("ihp-sg13g2"), prim.mos(k, 1.0, 0.5))
 
 
 @pytest.mark.parametrize("layer", ["activ", "gatpoly", "metal1"])

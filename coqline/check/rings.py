@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 import coqline
+from coqline.prim import ring_implant
 
 
 class CheckError(RuntimeError):
@@ -52,11 +53,14 @@ def check(gds, record):
         except (KeyError, TypeError):
             raise CheckError(f"a ring of {record.get('cell', '?')} is garbled in its record: {ring!r}") from None
         band = db.Region(_box(layout, outer)) - db.Region(_box(layout, inner))
-        implant = region(layout, top, k.layers["psdm" if tap == "p" else "nsdm"])
+        own = ring_implant(k, tap)
+        other = ring_implant(k, "n" if tap == "p" else "p")
         for layer in ("tap", "met1"):
-            drawn = (region(layout, top, k.layers[layer]) & band).merged()
-            if layer == "tap" and not (drawn - implant).is_empty():
+            drawn = (region(layout, top, k.layer(layer)) & band).merged()
+            if layer == "tap" and own and not (drawn - region(layout, top, k.layer(own))).is_empty():
                 problems.append(f"{tap} ring around {ring['around']}: tap diffusion without its implant")
+            if layer == "tap" and not own and other and not (drawn & region(layout, top, k.layer(other))).is_empty():
+                problems.append(f"{tap} ring around {ring['around']}: tap diffusion under the {other} implant")
             loops = [polygon for polygon in drawn.each() if polygon.holes() > 0]
             if not loops:
                 problems.append(f"{tap} ring around {ring['around']}: {layer} is not a closed loop")

@@ -27,6 +27,9 @@ def _check_size(k, kind, w, l, fingers):
     for name, value in (("w", w), ("l", l)):
         if abs(k.snap(value) - value) > 1e-9:
             raise RequestError(f"{name} = {value} is off the {k.grid} um grid")
+    if w > device.get("w_max", math.inf):
+        raise RequestError(f"{device['model']} is fitted for fingers up to {device['w_max']} um wide, not w = {w}; "
+                           "use more fingers")
     if w > row.widest(k):
         raise RequestError(f"a finger of w = {w} um can't keep its diffusion within {k.cite('latchup_tap_distance')} "
                            f"of the row's taps; use fingers of at most {row.widest(k)} um")
@@ -212,16 +215,17 @@ def guard_ring(k, around, tap="p", net=None, space=1.0, name=None):
     cell.rings += around.rings
     inner = (k.snap(x0 - space), k.snap(y0 - space), k.snap(x1 + space), k.snap(y1 + space))
     outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
-    implant = "psdm" if tap == "p" else "nsdm"
+    implant = ring_implant(k, tap)
     enclose = k.rule("implant_enclose_diff")
     sides = [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
              (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
     for side in sides:
         cell.rect("tap", *side)
-    cell.rect(implant, outer[0] - enclose, outer[1] - enclose, outer[2] + enclose, inner[1] + enclose)
-    cell.rect(implant, outer[0] - enclose, inner[3] - enclose, outer[2] + enclose, outer[3] + enclose)
-    cell.rect(implant, outer[0] - enclose, inner[1] + enclose, inner[0] + enclose, inner[3] - enclose)
-    cell.rect(implant, inner[2] - enclose, inner[1] + enclose, outer[2] + enclose, inner[3] - enclose)
+    if implant:
+        cell.rect(implant, outer[0] - enclose, outer[1] - enclose, outer[2] + enclose, inner[1] + enclose)
+        cell.rect(implant, outer[0] - enclose, inner[3] - enclose, outer[2] + enclose, outer[3] + enclose)
+        cell.rect(implant, outer[0] - enclose, inner[1] + enclose, inner[0] + enclose, inner[3] - enclose)
+        cell.rect(implant, inner[2] - enclose, inner[1] + enclose, outer[2] + enclose, inner[3] - enclose)
     if shared:
         cell.rect("nwell", outer[0] - pad, outer[1] - pad, outer[2] + pad, outer[3] + pad)
     elif tap == "n":
@@ -248,6 +252,11 @@ def guard_ring(k, around, tap="p", net=None, space=1.0, name=None):
     return cell
 
 
+def ring_implant(k, tap):
+    """The implant of a p or n tap: the body tap of the kit's nfet or pfet, "" where the kit dopes it by default."""
+    return k.device("nfet" if tap == "p" else "pfet")["tap_implant"]
+
+
 def gdstk_box(polygons):
     xs = [x for polygon in polygons for x, _ in polygon.points]
     ys = [y for polygon in polygons for _, y in polygon.points]
@@ -257,7 +266,7 @@ def gdstk_box(polygons):
 def _ring_contacts(cell, k, inner, outer):
     contact, space = k.rule("licon_size"), k.rule("licon_space")
     mcon, mspace = k.rule("mcon_size"), k.rule("mcon_space")
-    li_margin = k.rule("li_enclose_licon_end")
+    li_margin = row._pad_metal_end(k)
     metal_margin = k.rule("met1_enclose_mcon_end")
     width = outer[2] - inner[2]
     middle = width / 2
@@ -265,12 +274,14 @@ def _ring_contacts(cell, k, inner, outer):
     li_half = contact / 2 + li_margin
     m_half = mcon / 2 + metal_margin
     centre = (outer[0] + middle, outer[1] + middle, outer[2] - middle, outer[3] - middle)
-    for half, layer in ((li_half, "li"), (m_half, "met1")):
+    conductors = ((li_half, "li"), (m_half, "met1")) if k.has("li") else ((m_half, "met1"),)
+    for half, layer in conductors:
         cell.rect(layer, centre[0] - half, centre[1] - half, centre[2] + half, centre[1] + half)
         cell.rect(layer, centre[0] - half, centre[3] - half, centre[2] + half, centre[3] + half)
         cell.rect(layer, centre[0] - half, centre[1] + half, centre[0] + half, centre[3] - half)
         cell.rect(layer, centre[2] - half, centre[1] + half, centre[2] + half, centre[3] - half)
-    for size, gap, layer in ((contact, space, "licon"), (mcon, mspace, "mcon")):
+    cuts = ((contact, space, "licon"), (mcon, mspace, "mcon")) if k.has("li") else ((contact, space, "licon"),)
+    for size, gap, layer in cuts:
         horizontal = row._column(k, centre[0] - size / 2, centre[2] + size / 2, size, gap,
                                  row._count(centre[2] - centre[0] + size, size, gap))
         for x in horizontal:

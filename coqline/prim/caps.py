@@ -75,6 +75,8 @@ def cap_array(k, unit_ff=250, groups=(1, 30), name=None):
     on met2 tracks along the lower edge and run right to trunks on the other side, so that no top wire runs beside
     a bottom wire. Dummies have both plates on VSS, whose trunk is on the left."""
     drawn(k)
+    if "cap_cmim" in k.devices:
+        raise RequestError(f"cap_array is not drawn on {k.name} yet")
     if isinstance(unit_ff, bool) or not isinstance(unit_ff, (int, float)) or not math.isfinite(unit_ff) or unit_ff <= 0:
         raise RequestError(f"unit_ff must be a positive number of fF, not {unit_ff!r}")
     try:

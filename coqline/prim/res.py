@@ -172,6 +172,8 @@ def res_serp(k, ohms=1e6, w=0.35, name=None):
     """Serpentine sky130_fd_pr__res_xhigh_po of the requested typical value inside a p tap ring: ports P N VSS.
     Each segment is netted as its own device, so the netlist is a string of them in series."""
     prim.drawn(k)
+    if "rhigh" in k.devices:
+        raise prim.RequestError(f"res_serp is not drawn on {k.name} yet")
     device = k.device("res_xhigh_po")
     count, l = plan(k, ohms, w)
     inner = _serpentine(k, device, w, l, count)

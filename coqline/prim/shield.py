@@ -12,8 +12,8 @@ FRINGE_SHARE = 0.6366
 
 def stack(k, layer):
     """The metal above a routing layer and the via between them."""
-    metals = sorted((name for name in k.layers if re.fullmatch(r"met\d", name)), key=lambda name: int(name[3:]))
-    usable = [name for name in metals if f"met{int(name[3:]) + 1}" in k.layers and f"via{name[3:]}" in k.layers]
+    metals = [f"met{number}" for number in range(1, 10) if k.has(f"met{number}")]
+    usable = [name for name in metals if k.has(f"met{int(name[3:]) + 1}") and k.has(f"via{name[3:]}")]
     if layer not in metals:
         raise prim.RequestError(f"layer must be a metal of {k.name} with a metal above it ({', '.join(usable)}), "
                                 f"not {layer!r}")
@@ -35,9 +35,9 @@ def added_capacitance(k, layer, length, width, space):
     table = k.capacitance
     if not table:
         raise coqline.KitError(f"the {k.name} kit file has no [capacitance] table, so no shield can be figured")
-    if layer not in table:
+    if k.own(layer) not in table:
         raise coqline.KitError(f"{k.name} has no capacitance coefficients for {layer}")
-    own = table[layer]
+    own = table[k.own(layer)]
     halo = table["halo"]["value"]
     multiplier = table["fringe_multiplier"]["value"]
     overlap = own["overlap_above"] * width * length
@@ -67,7 +67,7 @@ def _label(value):
 def _enclosure(k, metal, via):
     """The largest enclosure of a via that the metal needs on any side."""
     names = (f"{metal}_enclose_{via}", f"{metal}_enclose_{via}_end")
-    return max(k.rule(name) for name in names if name in k.rules)
+    return max(k.rule(name) for name in names if k.has(name))
 
 
 def shield(k, net="IN", length=100.0, width=0.3, space=0.5, layer="met2", name=None):
