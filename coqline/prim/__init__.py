@@ -27,6 +27,10 @@ def _check_size(k, kind, w, l, fingers):
     for name, value in (("w", w), ("l", l)):
         if abs(k.snap(value) - value) > 1e-9:
             raise RequestError(f"{name} = {value} is off the {k.grid} um grid")
+    contacted = round(k.rule("licon_size") + 2 * k.rule("diff_enclose_licon"), 6)
+    if w < contacted:
+        raise RequestError(f"w = {w} um can't hold a contact of {k.cite('licon_size')} inside {k.cite('diff_enclose_licon')}; "
+                           f"the rows draw fingers of at least {contacted} um")
     if w > device.get("w_max", math.inf):
         raise RequestError(f"{device['model']} is fitted for fingers up to {device['w_max']} um wide, not w = {w}; "
                            "use more fingers")
