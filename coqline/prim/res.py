@@ -8,6 +8,8 @@ from coqline.sizing import passives
 AIM_PCT = 0.1
 PROMISE_PCT = 1.0
 LARGEST_SIDE = 1000.0
+# the least space that prim.guard_ring takes
+RING_SPACE = 0.5
 
 
 LINES = {}
@@ -266,7 +268,7 @@ def res_serp(k, ohms=1e6, w=0.35, name=None):
     inner = draw(k, device, w, l, count)
 
     # the resistor's implant reaches the inner cell's edge, so the ring's implant must keep its spacing from there
-    space = k.ceil(k.rule("implant_space") + k.rule("implant_enclose_diff"))
+    space = max(k.ceil(k.rule("implant_space") + k.rule("implant_enclose_diff")), RING_SPACE)
     cell = prim.guard_ring(k, around=inner, tap="p", net="VSS", space=space,
                            name=name or prim._name("res_serp", _label(ohms), f"w{w:g}"))
     _net(k, cell, device, ohms, w, l, count)
