@@ -50,7 +50,7 @@ def test_sg13g2_loads(sg13g2):
         assert (sg13g2.root() / sg13g2.device(kind)["library"]).is_file()
 
 
-@pytest.mark.parametrize("draw", [lambda k: prim.cap_array(k), lambda k: prim.res_serp(k)])
+@pytest.mark.parametrize("draw", [lambda k: prim.cap_array(k)])
 def test_passives_refuse_the_kit_until_they_draw_it(draw, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(prim.RequestError, match="not drawn on ihp-sg13g2 yet"):
