@@ -6,6 +6,7 @@ import pytest
 import coqline
 from coqline import prim, sim
 from coqline.check import rings
+from coqline.cli import RES_WIDTH
 from coqline.prim.res import plan, res_serp, segment_ohms, shortest
 from conftest import ROOT
 from drawn import shapes
@@ -13,8 +14,7 @@ from drawn import shapes
 BENCH = ROOT / "benches/prim/res.sp"
 LIMITS = ROOT / "signoff/prim_sg13g2.limits.toml"
 
-# the width that prim_sg13g2 draws its 1 MOhm cell at
-WIDTH = 0.5
+WIDTH = RES_WIDTH["ihp-sg13g2"]
 
 
 @pytest.fixture(scope="module")
