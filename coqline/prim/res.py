@@ -267,7 +267,8 @@ def res_serp(k, ohms=1e6, w=0.35, name=None):
     draw = _rhigh_serpentine if _kind(k) == "rhigh" else _serpentine
     inner = draw(k, device, w, l, count)
 
-    # the resistor's implant reaches the inner cell's edge, so the ring's implant must keep its spacing from there
+    # the resistor's implant reaches the inner cell's edge, so the ring's implant must keep its spacing from there;
+    # rhigh's extblock reaches it too, and EXTB.c keeps psd as far from extblock as pSD.b keeps it from psd
     space = max(k.ceil(k.rule("implant_space") + k.rule("implant_enclose_diff")), RING_SPACE)
     cell = prim.guard_ring(k, around=inner, tap="p", net="VSS", space=space,
                            name=name or prim._name("res_serp", _label(ohms), f"w{w:g}"))
