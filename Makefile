@@ -8,7 +8,7 @@ SOURCES := $(shell find coqline -name '*.py' -o -name '*.toml') pyproject.toml
 CELLS := build/$(KIT)/prim/cells.done
 RINGED := pair_ring mirror_pfet_nring res_serp
 
-.PHONY: all install prim rings ctia gmid signoff test clean
+.PHONY: all install prim rings klayout-lvs lvs-runs ctia gmid signoff test clean
 
 all: prim ctia
 
@@ -29,6 +29,27 @@ prim: $(CELLS)
 
 rings: $(CELLS)
 	$(PY) -m coqline.check.rings $(foreach cell,$(RINGED),build/$(KIT)/prim/$(cell)/$(cell).gds)
+
+# ihp-sg13g2's own KLayout LVS deck on every drawn primitive, two cells at a time; run_lvs.py exits 0 on a
+# mismatch, so the verdict reads each run's log and report and fails on anything but a match
+RUN_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LVS_RUNS := build/$(KIT)/klayout-lvs
+
+klayout-lvs: $(CELLS)
+	@[ "$(KIT)" = ihp-sg13g2 ] || { echo "klayout-lvs: the deck is ihp-sg13g2's, not $(KIT)'s"; exit 1; }
+	rm -rf $(LVS_RUNS)
+	-$(MAKE) --no-print-directory -k -j2 lvs-runs
+	$(PY) -m coqline.check.klayout_lvs verdict build/$(KIT)/prim $(LVS_RUNS)
+
+# listed when the prim folder is already drawn, so only from the call above
+lvs-runs: $(patsubst build/$(KIT)/prim/%/,$(LVS_RUNS)/%/run_lvs.rc,$(dir $(wildcard build/$(KIT)/prim/*/*.gds)))
+
+$(LVS_RUNS)/%/run_lvs.rc:
+	mkdir -p $(@D)
+	$(PY) -m coqline.check.klayout_lvs netlist build/$(KIT)/prim/$*/$*.spice $(@D)/$*.spice
+	$(KLAYOUT_PYTHON) $(RUN_LVS) --run_mode=deep --layout=build/$(KIT)/prim/$*/$*.gds --topcell=$* \
+		--netlist=$(@D)/$*.spice --run_dir=$(@D) > $(@D)/run_lvs.out 2>&1; echo $$? > $@
 
 ctia: $(VENV)/ready
 	$(PY) -m coqline.cli ctia --kit $(KIT) --out build/$(KIT)/ctia
