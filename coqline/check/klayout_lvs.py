@@ -22,6 +22,7 @@ ELEMENTS = {
 }
 
 ENTRY = re.compile(r"\b(?:M|entry)\((E|W|error|warning) (?:B|description)\('((?:[^'\\]|\\.)*)'\)\)")
+UNESCAPE = re.compile(r"\\(.)")
 PAIR = re.compile(r"^\s*(N|P|D|X|net|pin|device|circuit)\((\S+) (\S+) (\S+?)[\s)]", re.MULTILINE)
 GOOD = {"1", "match", "W", "warning"}
 KINDS = {"N": "net", "P": "pin", "D": "device", "X": "circuit"}
@@ -34,7 +35,8 @@ class NetlistError(ValueError):
 def netlist(text):
     """The netlist as the deck reads it: every device line that calls a kit model as a subcircuit becomes the element
     the deck extracts that model as (XM1 ... sg13_lv_nmos W= L= m= to M1 ...). W stays one finger's width, because
-    the reader multiplies W by m and the layout's fingers are combined into one device of the summed width."""
+    the reader multiplies W by m and the layout's fingers are combined into one device of the summed width. A dummy
+    with every terminal on one net is left out, because the deck keeps no such device in the layout."""
     lines = text.replace("\n+", " ").splitlines()
     defined = {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1}
     written, devices = [], 0
@@ -56,6 +58,10 @@ def netlist(text):
         name = fields[0][1:]
         if not name.upper().startswith(letter):
             name = letter + name
+        nets = fields[1:fields.index(names[-1])]
+        if len(set(nets)) == 1:
+            written.append(f"* {name} dropped: the deck drops a device with every terminal on {nets[0]} from the layout")
+            continue
         written.append(" ".join([name] + fields[1:]))
         devices += 1
     if not devices:
@@ -91,10 +97,15 @@ def _differences(layout, reference, pair):
     return f"{ours[0]}: {', '.join(changed) or 'terminals differ'}"
 
 
+def _unescaped(hit):
+    return hit.group(1)
+
+
 def reasons(lvsdb):
     """The deck's messages, and for each circuit it could not match, its unmatched nets, pins and devices, from a
     report in KLayout's short form."""
-    found = [f"{'error' if level in ('E', 'error') else 'warning'}: {text}" for level, text in ENTRY.findall(lvsdb)]
+    found = [f"{'error' if level in ('E', 'error') else 'warning'}: {UNESCAPE.sub(_unescaped, text)}"
+             for level, text in ENTRY.findall(lvsdb)]
     sections = dict(re.findall(r"^(J|H|Z)\((.*?)^\)", lvsdb, re.MULTILINE | re.DOTALL))
     for layout, reference, status, body in re.findall(r"^ X\((\S+) (\S+) (\S+)(.*?)^ \)", sections.get("Z", ""),
                                                       re.MULTILINE | re.DOTALL):
