@@ -38,29 +38,29 @@ def netlist(text):
     the reader multiplies W by m and the layout's fingers are combined into one device of the summed width. A dummy
     with every terminal on one net is left out, because the deck keeps no such device in the layout."""
     lines = text.replace("\n+", " ").splitlines()
-    defined = {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    defined = {line.split()[1].lower() for line in lines if re.match(r"(?i)\.subckt\s+\S", line)}
     written, devices = [], 0
     for line in lines:
         fields = line.split()
-        if not fields or fields[0][0] in "*." or fields[0][0] not in "Xx":
+        if not fields or fields[0][0] not in "Xx":
             written.append(line)
             continue
-        names = [field for field in fields[1:] if "=" not in field]
-        if not names:
-            raise NetlistError(f"no model in {line!r}")
-        model = names[-1].lower()
+        position = max(index for index, field in enumerate(fields) if "=" not in field)
+        if position < 2:
+            raise NetlistError(f"no model in {line.strip()!r}")
+        model = fields[position].lower()
         if model in defined:
             written.append(line)
             continue
         if model not in ELEMENTS:
-            raise NetlistError(f"the deck extracts no device {names[-1]!r} ({line.strip()})")
+            raise NetlistError(f"the deck extracts no device {fields[position]!r} ({line.strip()})")
         letter = ELEMENTS[model]
         name = fields[0][1:]
         if not name.upper().startswith(letter):
             name = letter + name
-        nets = fields[1:fields.index(names[-1])]
+        nets = fields[1:position]
         if len(set(nets)) == 1:
-            written.append(f"* {name} dropped: the deck drops a device with every terminal on {nets[0]} from the layout")
+            written.append(f"* {name} left out: every terminal on {nets[0]}, so the deck drops it from the layout")
             continue
         written.append(" ".join([name] + fields[1:]))
         devices += 1
@@ -85,7 +85,8 @@ def _devices(section, circuit):
 
 
 def _differences(layout, reference, pair):
-    """What differs between a layout and a netlist device the deck paired but did not match."""
+    """What differs between the layout's and the netlist's device of a pair the deck did not match; a pair may
+    have one side only."""
     ours, theirs = layout.get(pair[0]), reference.get(pair[1])
     if ours is None or theirs is None:
         kind, values = ours or theirs or ("?", {})
@@ -128,7 +129,11 @@ def reasons(lvsdb):
 
 
 def _errors(output):
-    return [line.split("|", 2)[-1].strip() for line in output.splitlines() if "ERROR" in line and "Key errors" not in line]
+    found = []
+    for line in output.splitlines():
+        if "ERROR" in line and "Key errors" not in line:
+            found.append(line.split("|", 2)[-1].strip().removeprefix("- ").removeprefix("KLayout stderr: "))
+    return list(dict.fromkeys(found))
 
 
 def verdict(folder, cell):
@@ -137,7 +142,7 @@ def verdict(folder, cell):
     folder = Path(folder)
     code = folder / EXIT_CODE
     if not code.is_file():
-        return False, "run_lvs.py did not run (no exit code recorded)"
+        return False, "run_lvs.py did not run: no exit code was recorded (the netlist was refused or the run stopped)"
     try:
         code = int(code.read_text().strip())
     except ValueError:
