@@ -33,7 +33,7 @@ rings: $(CELLS)
 # ihp-sg13g2's own KLayout LVS deck on every drawn primitive, two cells at a time; run_lvs.py exits 0 on a
 # mismatch, so the verdict reads each run's log and report and fails on anything but a match
 RUN_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PY))
 LVS_RUNS := build/$(KIT)/klayout-lvs
 
 klayout-lvs: $(CELLS)
