@@ -22,6 +22,12 @@ The cells are written to `build/sky130A/prim/CELL/CELL.{gds,spice,json}` and the
 sign-off of the primitives and of the ctia's schematic, and `make KIT=sky130A rings` runs the guard-ring check on the ringed cells. Both use the
 cells that `make prim` drew and draw them again only when a source has changed.
 
+`make KIT=ihp-sg13g2 klayout-lvs` runs the kit's own KLayout LVS deck (`run_lvs.py --run_mode=deep`) on every
+ihp-sg13g2 primitive, two cells at a time, as a second check beside signoff's Magic and netgen. Each cell's netlist
+is first rewritten into the form the deck reads, and each run is left in `build/ihp-sg13g2/klayout-lvs/CELL/`. A cell
+passes only when the deck's log says that the netlists match and its report is there. A mismatch, a crash or a run
+that left no result fails the target with the cell's name and the deck's words.
+
 ## Tools
 
 | tool | used for |
@@ -47,7 +53,7 @@ edited. When `signoff run` reports that the lock changed, they are copied again 
 | `coqline/prim/` | the primitives: transistor rows (`row.py`), rings, the capacitor array, the resistor and the shield |
 | `coqline/blocks/` | the ctia (`tia.py` and its template `ctia.spice.j2`) and its tau_H trim network (`trim.py`) |
 | `coqline/sizing/` | `passives.py` reads res_xhigh_po and cap_mim_m3_1 at any corner; `gmid.py` holds the gm/Id and capacitance tables of both kits' core transistors (`make KIT=... gmid` writes `tables/`); `ctia.py` is the ctia's sizing model (`python -m coqline.sizing.ctia --kit sky130A`) |
-| `coqline/check/` | the guard-ring check, which reads the rings that a cell's record says were drawn |
+| `coqline/check/` | the guard-ring check, which reads the rings that a cell's record says were drawn, and `klayout_lvs.py`, which writes the netlists for ihp-sg13g2's KLayout LVS deck and reads its results |
 | `benches/` | ngspice decks for each block, with a title line, fed from `{vdd}`, printing `name = value`; `benches/ctia/trim_*` are the ctia's shared trim search scripts |
 | `signoff/` | a configuration per design and kit, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds the project's own inputs |
