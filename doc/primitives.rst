@@ -9,12 +9,11 @@ by a jinja2 template, and ``CELL.json`` with the record that the checks read. No
 copied or instanced.
 
 The kit is loaded with ``coqline.kit('sky130A')`` or ``coqline.kit('ihp-sg13g2')``. Another name raises ``KitError``
-naming both, and so does a kit file that can't be read or lacks a section. The ihp-sg13g2 data file holds its
-layers from the kit's layer properties, its devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rhigh) and its
-rules by the names that the kit's KLayout DRC decks print, but no generator draws on it yet: every primitive
-refuses that kit with a ``RequestError``. The kit has no local interconnect, since Cont lands on Metal1 directly,
-and its MIM capacitor lies between Metal5 and TopMetal1, so the row drawer's contact stack and the capacitor array
-need their own forms there.
+naming both, and so does a kit file that can't be read or lacks a section. Both files hold their layers, devices
+and rules by the names that the kit's own decks print. The generators name layers and rules as the sky130A file
+does (``licon``, ``met1``, ``licon_size``), and the ihp-sg13g2 file maps each such name to its own (``cont``,
+``metal1``, ``cont_size``) in an ``[aliases]`` table, where an empty name marks a layer that the kit lacks (li,
+mcon, npc and nsdm). The same calls therefore draw on both kits.
 
 The row drawer
 --------------
@@ -58,6 +57,20 @@ A primitive is named from its request (``pair_nfet_w2_l0p5_f8_ABBA_d2``, ``mirro
 fails with ``LayoutError`` when two different cells share a name, naming both requests, because a GDS keeps only
 one cell of each name and every instance of the other would silently become a copy of it. The same request placed
 twice is written once.
+
+On ihp-sg13g2
+~~~~~~~~~~~~~
+
+The kit has no local interconnect, so every contact lands on metal1 directly and the gate pads need no npc. The
+n+ implant is the absence of pSD: an NMOS row and its n taps carry no implant, and pSD covers the PMOS rows and the
+p taps. pSD must enclose a PMOS gate and clear an NMOS gate by 0.3 um (pSD.i, pSD.j), so the taps stand 0.63 um
+from the row and the gate pads 0.4 um above it. A strip of tap contacts under the row needs a metal1 bar, which
+would short the diffusion strips' metal1 running down to their tracks, so the strip lies under the lowest track
+and no strip is drawn above the row. An uncontacted strip is not an option, because a tie's active may reach at
+most 6 um beyond its contacts (LU.d, LU.d1). With at most four nets below, the strip keeps fingers up to 17.09 um
+within the 20 um of LU.b, less the 0.1 um kept in hand, and the models are fitted for fingers up to 10 um
+(``w_max``), which binds first. A finger must also hold a contact inside Cnt.c, so rows on this kit take widths
+from 0.3 to 10 um, and netlists give W and L in um with the unit written out, because the models read metres.
 
 Calls
 -----
@@ -105,7 +118,8 @@ has a well ring of its own, and ``space`` grows until that well keeps nwell.2a (
 diff/tap.9 (0.34 um) from n diffusion. The ring's record says which was drawn.
 
 Requests outside the kit's device limits (sky130A: ``w >= 0.42`` and ``l`` from 0.15 to 100 um, the range of the
-model bins), fingers wider than the taps can reach (28.41 um), sizes off the 5 nm grid, a pair of unequal widths (in
+model bins; ihp-sg13g2: ``w`` from 0.3 to 10 um and ``l`` from 0.13 to 10 um), fingers wider than the taps can
+reach (28.41 um on sky130A), sizes off the 5 nm grid, a pair of unequal widths (in
 either order), an odd number of fingers or dummies in a pair, a ``place`` that does not hold A and B equally often,
 a mirror ratio that is not two whole numbers of at least 1, and a ring around anything that is not a drawn cell
 raise ``RequestError`` before anything is written. ``Kit.root()`` fails with ``KitError`` when ``PDK_ROOT`` is
