@@ -10,31 +10,47 @@ LENGTHS = [0.155, 0.325, 0.495, 0.665, 0.835, 1.005]
 CUTS = {"licon": "licon_size", "mcon": "mcon_size", "via1": "via1_size"}
 
 
-def wrong_cuts(k, gds):
+def wrong_cuts(kit, gds):
     found, _ = shapes(gds)
     wrong = []
     for layer, rule in CUTS.items():
-        size = k.rule(rule)
-        for box in found.get(k.layer(layer), []):
-            on_grid = all(abs(k.snap(value) - value) < 1e-6 for value in box)
+        if not kit.has(layer):
+            continue
+        size = kit.rule(rule)
+        for box in found.get(kit.layer(layer), []):
+            on_grid = all(abs(kit.snap(value) - value) < 1e-6 for value in box)
             if not on_grid or abs(box[2] - box[0] - size) > 1e-6 or abs(box[3] - box[1] - size) > 1e-6:
                 wrong.append((layer, tuple(round(value, 4) for value in box)))
     return wrong
 
 
+def cells(kit, w, l):
+    return [prim.mos(kit, w, l, 3, "nfet"), prim.pair(kit, w, l, fingers=4, place="ABAB", kind="pfet"),
+            prim.mirror(kit, ratio=(3, 4), w=w, l=l),
+            prim.guard_ring(kit, prim.mirror(kit, ratio=(1, 2), w=w, l=l, kind="pfet"), tap="n", space=0.505)]
+
+
 @pytest.mark.parametrize("w", WIDTHS)
-def test_every_cut_has_its_rule_size(k, tmp_path, w):
+def test_every_cut_has_its_rule_size(kit, tmp_path, w):
     for l in LENGTHS:
-        cells = [prim.mos(k, w, l, 3, "nfet"), prim.pair(k, w, l, fingers=4, place="ABAB", kind="pfet"),
-                 prim.mirror(k, ratio=(3, 4), w=w, l=l),
-                 prim.guard_ring(k, prim.mirror(k, ratio=(1, 2), w=w, l=l, kind="pfet"), tap="n", space=0.505)]
-        for cell in cells:
+        for cell in cells(kit, w, l):
             gds, _ = cell.write(tmp_path / cell.name)
-            assert wrong_cuts(k, gds) == [], f"{cell.name}"
+            assert wrong_cuts(kit, gds) == [], f"{cell.name}"
 
 
-def test_cut_reader_sees_a_half_step_cut(k, tmp_path):
-    cell = prim.mos(k, 1.0, 0.15, 1)
-    cell.gds.add(gdstk.rectangle((5.0, 5.0), (5.165, 5.17), *k.layer("mcon")))
+def test_every_cut_has_its_rule_size_one_step_over_the_smallest_device(kit, tmp_path):
+    # the kits' w_min and l_min are even numbers of steps, so one step more is odd
+    device = kit.device("nfet")
+    w, l = round(device["w_min"] + kit.grid, 6), round(device["l_min"] + kit.grid, 6)
+    for cell in cells(kit, w, l):
+        gds, _ = cell.write(tmp_path / cell.name)
+        assert wrong_cuts(kit, gds) == [], f"{cell.name}"
+
+
+def test_cut_reader_sees_a_half_step_cut(kit, tmp_path):
+    layer = "mcon" if kit.has("mcon") else "licon"
+    size = kit.rule(CUTS[layer])
+    cell = prim.mos(kit, 1.0, 0.15, 1)
+    cell.gds.add(gdstk.rectangle((5.0, 5.0), (5.0 + size - 0.005, 5.0 + size), *kit.layer(layer)))
     gds, _ = cell.write(tmp_path / "odd")
-    assert wrong_cuts(k, gds) == [("mcon", (5.0, 5.0, 5.165, 5.17))]
+    assert wrong_cuts(kit, gds) == [(layer, (5.0, 5.0, round(5.0 + size - 0.005, 4), round(5.0 + size, 4)))]
