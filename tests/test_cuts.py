@@ -39,9 +39,11 @@ def test_every_cut_has_its_rule_size(kit, tmp_path, w):
 
 
 def test_every_cut_has_its_rule_size_one_step_over_the_smallest_device(kit, tmp_path):
-    # the kits' w_min and l_min are even numbers of steps, so one step more is odd
+    # the smallest drawn width and l_min are even numbers of steps, so one step more is odd; a finger must also
+    # hold a contact, which on ihp-sg13g2 is wider than the kit's w_min
     device = kit.device("nfet")
-    w, l = round(device["w_min"] + kit.grid, 6), round(device["l_min"] + kit.grid, 6)
+    smallest = max(device["w_min"], kit.rule("licon_size") + 2 * kit.rule("diff_enclose_licon"))
+    w, l = round(smallest + kit.grid, 6), round(device["l_min"] + kit.grid, 6)
     for cell in cells(kit, w, l):
         gds, _ = cell.write(tmp_path / cell.name)
         assert wrong_cuts(kit, gds) == [], f"{cell.name}"

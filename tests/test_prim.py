@@ -78,6 +78,16 @@ def test_mos_refuses_sizes_one_step_past_the_kit(kit, limit, tmp_path, monkeypat
     assert not list(tmp_path.iterdir())
 
 
+def test_mos_draws_the_narrowest_contacted_finger_and_refuses_one_step_less(kit, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    narrowest = round(max(kit.device("nfet")["w_min"], kit.rule("licon_size") + 2 * kit.rule("diff_enclose_licon")), 6)
+    assert prim.mos(kit, narrowest, 0.5, 2).record["w"] == narrowest
+    if narrowest > kit.device("nfet")["w_min"]:
+        with pytest.raises(prim.RequestError, match="can't hold a contact"):
+            prim.mos(kit, round(narrowest - kit.grid, 6), 0.5, 2)
+    assert not list(tmp_path.iterdir())
+
+
 def gate_centroids(kit, cell, tmp_path):
     gds, _ = cell.write(tmp_path / cell.name)
     fingers, gates, diff = finger_nets(gds, kit)
