@@ -103,8 +103,8 @@ Calls
        dummies' plates on VSS
    * - ``prim.res_serp(k, ohms=1e6, w=0.35)``
      - P N VSS
-     - a serpentine sky130_fd_pr__res_xhigh_po of the requested typical value in a p tap ring on VSS, one
-       netlist device per segment
+     - a serpentine sky130_fd_pr__res_xhigh_po (rhigh on ihp-sg13g2) of the requested typical value in a p tap
+       ring on VSS, one netlist device per segment
    * - ``prim.shield(k, net='IN', length=100, width=0.3, space=0.5, layer='met2')``
      - the net and VSS
      - a straight route of the net with VSS metal ``space`` um beside it on both sides and on the metal above
@@ -181,6 +181,35 @@ coefficient, because its value depends on v(), so the value does not move with t
 At 1 MOhm the cell is 16 segments of 8.5 um, predicted at 999,723 Ohm. The bench puts 0.1 V across it and reads
 999,694 Ohm after extraction at tt, an error of 0.031 %. In pytest a 1.1 MOhm cell reads 10.0 % on the bench and
 a 0.9 MOhm cell 10.0 %, and the predicted value of several requests is within 1 % of a DC run of the netlist.
+
+On ihp-sg13g2
+~~~~~~~~~~~~~
+
+The same call draws rhigh. Each segment is gatpoly of width ``w`` with polyres (128/0) over exactly its body, and
+one salblock rectangle spans the bodies from end to end, so every row of 0.16 um contacts stands exactly 0.2 um
+from it, as Rhi.d requires both as a minimum and as a maximum. The contacts sit 0.07 um inside the poly (Cnt.d)
+under a metal1 pad that runs the poly's width less 0.02 um at each side, so a head with a single contact still
+keeps M1.d. Segments are 0.18 um apart (Gat.b, the PCell's least poly space). One rectangle each of pSD, nSD and
+EXTBlock covers all the poly with 0.18 um to spare (Rhi.b, Rhi.c, Rhi.e). The heads are too short for a via1
+column, so P and N are a row of via1 along the head under a met2 pad made tall enough for M2.d. The p ring stands
+0.5 um outside the cell, which keeps its pSD at least 0.31 um from the resistor's pSD and EXTBlock (pSD.b, EXTB.c).
+Each segment is netted as rhigh between its two nets, with the substrate VSS as its third terminal.
+
+A segment is taken to read 2 x 80 / w Ohm of heads and 1360 l / (w - 0.08) Ohm of body at tt and 27 C, the figures
+of the kit file's ``[devices.rhigh]``. A DC run of the netlist agrees with that within 0.002 % for seven requests
+from 1.5 kOhm to 5 MOhm, and pytest holds it to 1 %. Any width from 0.5 um on the 5 nm grid is drawn. A segment is
+at least one square and never shorter than the PCell's 0.96 um, so a value below one such segment (3429 Ohm at 0.5
+um), a width below 0.5 um or off the grid, or a cell over 1 mm across raises ``RequestError``. The r3_cmc model
+applies the card's temperature coefficients to the whole value, so unlike res_xhigh_po the value moves with the
+corner's temperature: x 0.874 at 85 C and x 1.164 at -40 C against 27 C.
+
+prim_sg13g2 draws its 1 MOhm cell at 0.5 um, the narrowest width, which gives the smallest cell: 22 segments of
+13.94 um, predicted at 1,000,099 Ohm (0.0099 %) and 17.1 by 17.1 um in its ring. The bench reads the same value on
+the schematic netlist. The kit's DRC deck (``run_drc.py`` with its extra rules, without the density rules, which
+only a whole chip can meet) finds no violation in it, nor in a sweep of 95 requests from 0.5 to 100 um wide, and
+its LVS deck matches it with the netlist that ``coqline.check.klayout_lvs`` writes for it. A 0.01 um error in the
+drawn width moves the value by 2.4 % at 0.5 um against 1.1 % at 1 um, which no CI row sees, because the kit's
+corners move only the sheet resistance.
 
 Shield
 ------
