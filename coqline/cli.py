@@ -5,9 +5,6 @@ import coqline
 from coqline import blocks, prim
 from coqline.layout import Cell, Device, LayoutError
 
-# each kit's narrowest high-sheet resistor, which draws the 1 MOhm cell smallest
-RES_WIDTH = {"sky130A": 0.35, "ihp-sg13g2": 0.5}
-
 
 def primitive_cells(k):
     """The primitive test cells that prim_KIT signs off."""
@@ -22,7 +19,7 @@ def primitive_cells(k):
                         name="mirror_pfet_nring"),
         prim.mirror(k, ratio=(3, 4), w=3.405, l=0.325, name="mirror_halfgrid"),
         prim.cap_array(k, unit_ff=250, groups=(1, 30), name="cap_array"),
-        prim.res_serp(k, ohms=1e6, w=RES_WIDTH[k.name], name="res_serp"),
+        prim.res_serp(k, ohms=1e6, name="res_serp"),
         shielded_gate(k),
     ]
 

@@ -74,12 +74,16 @@ def test_bad_values_are_refused_and_nothing_is_written(k, tmp_path, monkeypatch,
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("w", [0.3, 0.0, -0.35, 0.5, 0.7, float("nan"), "0.35", None])
+@pytest.mark.parametrize("w", [0.3, 0.0, -0.35, 0.5, 0.7, float("nan"), "0.35"])
 def test_bad_widths_are_refused_and_nothing_is_written(k, tmp_path, monkeypatch, w):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(prim.RequestError):
         res_serp(k, 1e6, w)
     assert not list(tmp_path.iterdir())
+
+
+def test_no_width_draws_the_kits_narrowest(kit):
+    assert res_serp(kit, 1e6).record["w"] == kit.device("rhigh" if "rhigh" in kit.devices else "res_xhigh_po")["w_min"]
 
 
 def test_width_below_the_kit_names_its_minimum(k):

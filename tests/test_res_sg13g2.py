@@ -6,7 +6,6 @@ import pytest
 import coqline
 from coqline import prim, sim
 from coqline.check import rings
-from coqline.cli import RES_WIDTH
 from coqline.prim.res import plan, res_serp, segment_ohms, shortest
 from conftest import ROOT
 from drawn import shapes
@@ -14,7 +13,8 @@ from drawn import shapes
 BENCH = ROOT / "benches/prim/res.sp"
 LIMITS = ROOT / "signoff/prim_sg13g2.limits.toml"
 
-WIDTH = RES_WIDTH["ihp-sg13g2"]
+# the kit's narrowest rhigh, which res_serp takes when no width is given
+WIDTH = 0.5
 
 
 @pytest.fixture(scope="module")
@@ -107,7 +107,7 @@ def test_bad_values_are_refused_and_nothing_is_written(sg13g2, tmp_path, monkeyp
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("w", [0.35, 0.0, -0.5, 0.501, float("nan"), float("inf"), "0.5", None, True, [0.5]])
+@pytest.mark.parametrize("w", [0.35, 0.0, -0.5, 0.501, float("nan"), float("inf"), "0.5", True, [0.5]])
 def test_bad_widths_are_refused_and_nothing_is_written(sg13g2, tmp_path, monkeypatch, w):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(prim.RequestError):

@@ -257,12 +257,14 @@ def _net(k, cell, device, ohms, w, l, count):
                        error_pct=round(100 * (predicted - ohms) / ohms, 4))
 
 
-def res_serp(k, ohms=1e6, w=0.35, name=None):
+def res_serp(k, ohms=1e6, w=None, name=None):
     """Serpentine high-sheet poly resistor (res_xhigh_po on sky130A, rhigh on ihp-sg13g2) of the requested typical
-    value inside a p tap ring: ports P N VSS. Each segment is netted as its own device, so the netlist is a string of
-    them in series."""
+    value inside a p tap ring: ports P N VSS. w defaults to the kit's narrowest. Each segment is netted as its own
+    device, so the netlist is a string of them in series."""
     prim.drawn(k)
     device = k.device(_kind(k))
+    if w is None:
+        w = device["w_min"]
     count, l = plan(k, ohms, w)
     draw = _rhigh_serpentine if _kind(k) == "rhigh" else _serpentine
     inner = draw(k, device, w, l, count)
