@@ -62,6 +62,23 @@ def placement(groups):
     return ring
 
 
+def _request(unit_ff, groups):
+    """The group counts of a valid request as whole numbers; a bad unit or group raises."""
+    if isinstance(unit_ff, bool) or not isinstance(unit_ff, (int, float)) or not math.isfinite(unit_ff) or unit_ff <= 0:
+        raise RequestError(f"unit_ff must be a positive number of fF, not {unit_ff!r}")
+    try:
+        counts = tuple(groups)
+        exact = len(counts) >= 1 and all(not isinstance(c, bool) and int(c) == c and c >= 1 for c in counts)
+    except (TypeError, ValueError):
+        exact = False
+    if not exact:
+        raise RequestError(f"groups must be whole numbers of units, each at least 1, not {groups!r}")
+    counts = tuple(int(c) for c in counts)
+    if sum(count % 2 for count in counts) > 1:
+        raise RequestError(f"groups {counts} have more than one odd count; only one group can hold the centre unit")
+    return counts
+
+
 def _nets(groups):
     nets = []
     for index in range(len(groups)):
@@ -75,18 +92,7 @@ def cap_array(k, unit_ff=250, groups=(1, 30), name=None):
     on met2 tracks along the lower edge and run right to trunks on the other side, so that no top wire runs beside
     a bottom wire. Dummies have both plates on VSS, whose trunk is on the left."""
     drawn(k)
-    if isinstance(unit_ff, bool) or not isinstance(unit_ff, (int, float)) or not math.isfinite(unit_ff) or unit_ff <= 0:
-        raise RequestError(f"unit_ff must be a positive number of fF, not {unit_ff!r}")
-    try:
-        counts = tuple(groups)
-        exact = len(counts) >= 1 and all(not isinstance(c, bool) and int(c) == c and c >= 1 for c in counts)
-    except (TypeError, ValueError):
-        exact = False
-    if not exact:
-        raise RequestError(f"groups must be whole numbers of units, each at least 1, not {groups!r}")
-    counts = tuple(int(c) for c in counts)
-    if sum(count % 2 for count in counts) > 1:
-        raise RequestError(f"groups {counts} have more than one odd count; only one group can hold the centre unit")
+    counts = _request(unit_ff, groups)
     side = unit_side(k, unit_ff)
     models = passives.read(k, "tt")
     grid = placement(counts)
@@ -159,26 +165,36 @@ def cap_array(k, unit_ff=250, groups=(1, 30), name=None):
         cell.rect("met3", x, min(reach[net]) - 0.1, x + TRUNK, top_edge + 2.0)
         cell.pin(net, "met3", (x, top_edge + 1.0, x + TRUNK, top_edge + 2.0))
 
-    units = [(group, c, r) for r, line in enumerate(grid) for c, group in enumerate(line)]
-    for index, count in enumerate(counts):
-        cell.devices.append(Device(f"C{index + 1}", MODEL, (f"TOP{index + 1}", f"BOT{index + 1}"), side, side, count))
-    dummies = sum(1 for group, _, _ in units if group is None)
-    cell.devices.append(Device("CDUM", MODEL, ("VSS", "VSS"), side, side, dummies))
-    centres = [(c * pitch_x + margin + side / 2, r * pitch_y + enclose + side / 2) for _, c, r in units]
-    cell.record.update(kind="cap_mim", unit_ff=unit_ff, side=side, groups=counts, dummies=dummies,
-                       unit_fF=round(models.capacitance(side, side) * 1e15, 3),
-                       group_fF=[round(count * models.capacitance(side, side) * 1e15, 3) for count in counts],
-                       placement=[["D" if group is None else group + 1 for group in line] for line in grid],
-                       units=[{"group": None if group is None else group + 1, "centre": centre}
-                              for (group, _, _), centre in zip(units, centres)])
+    _finish(cell, "cap_mim", MODEL, grid, counts, unit_ff, side, models.capacitance(side, side),
+            lambda c, r: (c * pitch_x + margin + side / 2, r * pitch_y + enclose + side / 2))
     return cell
 
 
-def _via3_row(cell, k, low, high, y):
-    """A row of via3 between x = low and high, centred on y."""
-    size, space = k.rule("via3_size"), k.rule("via3_space")
+def _finish(cell, kind, model, grid, counts, unit_ff, side, farads, centre):
+    """The devices and the record of an array whose unit is farads and whose unit (c, r) is centred at centre(c, r)."""
+    units = [(group, c, r) for r, line in enumerate(grid) for c, group in enumerate(line)]
+    for index, count in enumerate(counts):
+        cell.devices.append(Device(f"C{index + 1}", model, (f"TOP{index + 1}", f"BOT{index + 1}"), side, side, count))
+    dummies = sum(1 for group, _, _ in units if group is None)
+    cell.devices.append(Device("CDUM", model, ("VSS", "VSS"), side, side, dummies))
+    centres = [centre(c, r) for _, c, r in units]
+    cell.record.update(kind=kind, unit_ff=unit_ff, side=side, groups=counts, dummies=dummies,
+                       unit_fF=round(farads * 1e15, 3),
+                       group_fF=[round(count * farads * 1e15, 3) for count in counts],
+                       placement=[["D" if group is None else group + 1 for group in line] for line in grid],
+                       units=[{"group": None if group is None else group + 1, "centre": centre}
+                              for (group, _, _), centre in zip(units, centres)])
+
+
+def _cut_row(cell, k, layer, size, space, low, high, y):
+    """A row of square cuts between x = low and high, centred on y."""
     count = max(1, int((high - low + space) // (size + space)))
     used = count * size + (count - 1) * space
     start = k.snap(low + (high - low - used) / 2)
     for i in range(count):
-        cell.cut("via3", start + i * (size + space), y - size / 2, size)
+        cell.cut(layer, start + i * (size + space), y - size / 2, size)
+
+
+def _via3_row(cell, k, low, high, y):
+    _cut_row(cell, k, "via3", k.rule("via3_size"), k.rule("via3_space"), low, high, y)
+
