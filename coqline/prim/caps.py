@@ -9,6 +9,9 @@ TOP_TRACK = 0.6
 BOTTOM_TRACK = 0.5
 TRUNK = 1.0
 TRUNK_SPACE = 0.4
+# on ihp-sg13g2, the plan-view gap between the topmetal1 and metal4 tracks of a row and the metal5 share of the cell
+TRACK_GAP = 1.0
+METAL5_SHARE = 0.5
 
 
 def unit_side(k, unit_ff):
@@ -90,9 +93,12 @@ def cap_array(k, unit_ff=250, groups=(1, 30), name=None):
     """Common-centroid array of square cap_mim_m3_1 units with a ring of dummies: ports TOP1 BOT1 TOP2 BOT2 ... VSS.
     Top plates join on met4 tracks along the upper edge of each row and run left to met3 trunks, bottom plates join
     on met2 tracks along the lower edge and run right to trunks on the other side, so that no top wire runs beside
-    a bottom wire. Dummies have both plates on VSS, whose trunk is on the left."""
+    a bottom wire. Dummies have both plates on VSS, whose trunk is on the left. A kit with cap_cmim (ihp-sg13g2) is
+    drawn by cmim_array instead."""
     drawn(k)
     counts = _request(unit_ff, groups)
+    if "cap_cmim" in k.devices:
+        return cmim_array(k, unit_ff, counts, name)
     side = unit_side(k, unit_ff)
     models = passives.read(k, "tt")
     grid = placement(counts)
@@ -198,3 +204,106 @@ def _cut_row(cell, k, layer, size, space, low, high, y):
 def _via3_row(cell, k, low, high, y):
     _cut_row(cell, k, "via3", k.rule("via3_size"), k.rule("via3_space"), low, high, y)
 
+
+def cmim_side(k, unit_ff):
+    """The side (um) of a square cap_cmim unit of unit_ff at typical, from the kit's terms C = area w l + perimeter
+    2 (w + l)."""
+    device = k.device("cap_cmim")
+    area, perimeter = device["area_ff_um2"], device["perimeter_ff_um"]
+    side = k.snap((math.sqrt(4 * perimeter ** 2 + area * unit_ff) - 2 * perimeter) / area)
+    if side < k.rule("mim_width"):
+        raise RequestError(f"a unit of {unit_ff} fF is {side} um wide, under {k.cite('mim_width')} "
+                           f"({k.rule('mim_width')} um)")
+    if side ** 2 < k.rule("mim_area_min"):
+        raise RequestError(f"a unit of {unit_ff} fF is {side} um square, {side ** 2:.4f} um2, under "
+                           f"{k.cite('mim_area_min')} ({k.rule('mim_area_min')} um2)")
+    if side ** 2 > k.rule("mim_area_max"):
+        raise RequestError(f"a unit of {unit_ff} fF is {side} um square, {side ** 2:.1f} um2, over "
+                           f"{k.cite('mim_area_max')} ({k.rule('mim_area_max')} um2)")
+    return side
+
+
+def cmim_farads(k, side):
+    """A square cap_cmim unit at typical."""
+    device = k.device("cap_cmim")
+    return (device["area_ff_um2"] * side ** 2 + device["perimeter_ff_um"] * 4 * side) * 1e-15
+
+
+def cmim_array(k, unit_ff, counts, name=None):
+    """The array of square cap_cmim units for a request that cap_array has checked. Top plates reach topmetal1 tracks
+    through vmim along the upper part of each row, which run left to metal5 trunks; bottom plates drop through via4
+    to metal4 tracks along the lower part, which run right to trunks on the other side. No topmetal1 track lies over
+    a metal4 track. Units and trunks are spread so that metal5 covers about half of the cell, inside M5.k."""
+    side = cmim_side(k, unit_ff)
+    grid = placement(counts)
+    nets = _nets(counts)
+
+    # unit and track geometry
+    enclose = k.rule("metal5_enclose_mim")
+    plate = side + 2 * enclose
+    gap = max(k.ceil(plate / math.sqrt(METAL5_SHARE) - plate), k.rule("metal5_space_very_wide"))
+    pitch = plate + gap
+    top_width = k.rule("topmetal1_width")
+    top_pitch = top_width + k.rule("topmetal1_space")
+    bottom_pitch = BOTTOM_TRACK + k.rule("metal4_space_wide")
+    most = max(len(set(line)) for line in grid)
+    spare = enclose + side - top_width - (most - 1) * top_pitch - BOTTOM_TRACK - (most - 1) * bottom_pitch
+    if spare < TRACK_GAP:
+        raise RequestError(f"a unit of {unit_ff} fF ({side} um) is too small for the tracks of {most} nets in a row; "
+                           "use larger units or fewer groups")
+    trunk = k.ceil(k.rule("topvia1_size") + 2 * k.rule("topmetal1_enclose_topvia1"))
+    trunk_space = k.ceil(trunk / METAL5_SHARE - trunk)
+    via, via_space, via_end = k.rule("via4_size"), k.rule("via4_space"), k.rule("metal5_enclose_via4_end")
+    cut, cut_space, inset = k.rule("vmim_size"), k.rule("vmim_space"), k.rule("mim_enclose_via")
+    top_via = k.rule("topvia1_size")
+
+    cell = Cell(k, name or "_".join(["caps", f"{unit_ff:g}fF"] + [str(c) for c in counts]).replace(".", "p"),
+                ports=nets)
+    right = len(grid[0]) * pitch - gap
+    left_nets = ["VSS"] + [net for net in nets if net.startswith("TOP")]
+    right_nets = [net for net in nets if net.startswith("BOT")]
+    trunk_x = {net: -gap - trunk - index * (trunk + trunk_space) for index, net in enumerate(left_nets)}
+    trunk_x.update({net: right + gap + index * (trunk + trunk_space) for index, net in enumerate(right_nets)})
+    reach = {net: [] for net in nets}
+    for r, line in enumerate(grid):
+        y0 = r * pitch
+        mim_low = y0 + enclose
+        top_nets = {c: "VSS" if group is None else f"TOP{group + 1}" for c, group in enumerate(line)}
+        bottom_nets = {c: "VSS" if group is None else f"BOT{group + 1}" for c, group in enumerate(line)}
+        top_y = {net: k.snap(mim_low + side - top_width / 2 - i * top_pitch)
+                 for i, net in enumerate(dict.fromkeys(top_nets.values()))}
+        bottom_y = {net: k.snap(y0 + BOTTOM_TRACK / 2 + i * bottom_pitch)
+                    for i, net in enumerate(dict.fromkeys(bottom_nets.values()))}
+        for c in range(len(line)):
+            x0 = c * pitch
+            mim_x = x0 + enclose
+            cell.rect("metal5", x0, y0, x0 + plate, y0 + plate)
+            cell.rect("mim", mim_x, mim_low, mim_x + side, mim_low + side)
+            _cut_row(cell, k, "vmim", cut, cut_space, mim_x + inset, mim_x + side - inset, top_y[top_nets[c]])
+            _cut_row(cell, k, "via4", via, via_space, x0 + via_end, x0 + plate - via_end, bottom_y[bottom_nets[c]])
+
+        # each track from its trunk to the furthest unit that it serves
+        for net, y in top_y.items():
+            end = max(c for c, other in top_nets.items() if other == net) * pitch + enclose + side
+            cell.rect("topmetal1", trunk_x[net], y - top_width / 2, end, y + top_width / 2)
+            cell.cut("topvia1", trunk_x[net] + (trunk - top_via) / 2, y - top_via / 2, top_via)
+            reach[net].append(y - top_width / 2)
+        for net, y in bottom_y.items():
+            columns = [c for c, other in bottom_nets.items() if other == net]
+            if net in right_nets:
+                low, high = min(columns) * pitch, trunk_x[net] + trunk
+            else:
+                low, high = trunk_x[net], max(columns) * pitch + plate
+            cell.rect("metal4", low, y - BOTTOM_TRACK / 2, high, y + BOTTOM_TRACK / 2)
+            _cut_row(cell, k, "via4", via, via_space, trunk_x[net] + via_end, trunk_x[net] + trunk - via_end, y)
+            reach[net].append(y - BOTTOM_TRACK / 2)
+
+    # trunks and pins above the array
+    top_edge = len(grid) * pitch - gap
+    for net, x in trunk_x.items():
+        cell.rect("metal5", x, min(reach[net]) - 0.1, x + trunk, top_edge + 2.0)
+        cell.pin(net, "metal5", (x, top_edge + 1.0, x + trunk, top_edge + 2.0))
+
+    _finish(cell, "cap_cmim", k.device("cap_cmim")["model"], grid, counts, unit_ff, side, cmim_farads(k, side),
+            lambda c, r: (c * pitch + enclose + side / 2, r * pitch + enclose + side / 2))
+    return cell
