@@ -11,8 +11,9 @@ copied or instanced.
 The kit is loaded with ``coqline.kit('sky130A')`` or ``coqline.kit('ihp-sg13g2')``. Another name raises ``KitError``
 naming both, and so does a kit file that can't be read or lacks a section. The ihp-sg13g2 data file holds its
 layers from the kit's layer properties, its devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rhigh) and its
-rules by the names that the kit's KLayout DRC decks print, but no generator draws on it yet: every primitive
-refuses that kit with a ``RequestError``. The kit has no local interconnect, since Cont lands on Metal1 directly,
+rules by the names that the kit's KLayout DRC decks print. Every primitive refuses that kit with a
+``RequestError`` until the kit is opened, although the capacitor array already has its ihp-sg13g2 form (below). The
+kit has no local interconnect, since Cont lands on Metal1 directly,
 and its MIM capacitor lies between Metal5 and TopMetal1, so the row drawer's contact stack and the capacitor array
 need their own forms there.
 
@@ -143,6 +144,33 @@ bench reads the model's 250.0 fF and 7500 fF, and arrays drawn wrong read what a
 reads 99.9 %, (2, 30) 50 % and (1, 32) 6.7 % (pytest). After extraction, C1 is 252.7 fF and the ratio error 0.39 %
 at tt, 0.34 % at ss_hot and 0.44 % at ff_cold, of which most is the 1.1 fF that TOP2 couples into BOT1 around the
 centre unit.
+
+Capacitor array on ihp-sg13g2
+-----------------------------
+
+On ihp-sg13g2 the unit is a square cap_cmim whose side is set from the kit file's typical terms,
+C = 1.5 fF/um2 w l + 0.04 fF/um 2 (w + l), on the 5 nm grid. A 250 fF unit is 12.855 um square and reads
+249.93 fF. Each MIM sits on its own metal5 plate, which encloses it by 0.6 um (MIM.c). The placement and the ring of
+dummies are those of sky130A.
+
+Top plates are reached through a row of vmim cuts (0.42 um at 0.84 um, 0.36 um inside the MIM, as the kit's cmim
+PCell cuts them) under a topmetal1 track of the minimum width and space (1.64 um, TM1.a and TM1.b) along the upper
+part of each row. The tracks run left over the units to a metal5 trunk per net, which each reaches through one
+topvia1. Bottom plates drop through a row of via4 to metal4 tracks along the lower part of the row, which run right
+to trunks on the other side. The topmetal1 and metal4 tracks of a row are at least 1 um apart in plan, so no top
+wire lies over a bottom wire anywhere in the cell. Pins are on metal5 at the top of the trunks.
+
+The units are spaced so that the plates cover half of the array, and the trunks half of their band. That keeps the
+cell's metal5 density between M5.j (35 %) and M5.k (60 %), and no fill is drawn. The kit's DRC (``run_drc.py`` with
+its default rule set, which includes the density deck and the extra rules) then finds only the global minimum
+densities of layers that the cell draws little or nothing of: AFil.g, GFil.g, M1.j to M4.j, TM1.c and TM2.c. A lone
+cell can't meet them without fill, which is left to the chip. The 250 fF (1, 30) array has 49.6 % metal5 and
+13.3 % topmetal1.
+
+Because topmetal1 tracks are 3.28 um apart, a row of VSS and two groups needs a unit of 170 fF or more, a lone group
+66 fF and groups (4, 8, 3) 323 fF. A smaller unit, a unit below MIM.a (1.14 um), under MIM.f (1.3 um2) or over MIM.g
+(5625 um2), and the groups refused on sky130A raise ``RequestError``. On the schematic netlist at cap_typ the ratio
+bench reads C1 = 249.93 fF and C30 = 7498.0 fF.
 
 Serpentine resistor
 -------------------
