@@ -4,7 +4,6 @@ import xml.etree.ElementTree as ElementTree
 import pytest
 
 import coqline
-from coqline import prim
 
 KIT_FILE = coqline.KIT_FOLDER / "ihp-sg13g2.toml"
 OUTPUT = re.compile(r"""\.output\(\s*(["'])(.+?)\1""")
@@ -48,14 +47,6 @@ def test_sg13g2_loads(sg13g2):
     assert {"cap_cmim", "rhigh"} <= set(sg13g2.devices)
     for kind in ("cap_cmim", "rhigh"):
         assert (sg13g2.root() / sg13g2.device(kind)["library"]).is_file()
-
-
-@pytest.mark.parametrize("draw", [lambda k: prim.cap_array(k)])
-def test_passives_refuse_the_kit_until_they_draw_it(draw, tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    with pytest.raises(prim.RequestError, match="not drawn on ihp-sg13g2 yet"):
-        draw(coqline.kit("ihp-sg13g2"))
-    assert not list(tmp_path.iterdir())
 
 
 @pytest.mark.parametrize("layer", ["activ", "gatpoly", "metal1"])
