@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the plan's design review (DR1 to DR21 in "Design review of the architecture") and their status in this project. The fix is the one now in the plan, and the last column names the test or run that covers the finding. Only the sky130A primitives are built so far, so most covering tests are named with the part of the work that will add it.
+The table below holds the findings of the plan's design review (DR1 to DR21 in "Design review of the architecture") and their status in this project. The fix is the one now in the plan, and the last column names the test or run that covers the finding. The primitives are built on both kits and the ctia as a schematic on sky130A, so many covering tests are named with the part of the work that will add them.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +213,49 @@ The passive primitives on sky130A and the reader of the kit's passive models tur
      - serious
      - Top wiring runs along the upper edge of each row to trunks on the left, bottom wiring along the lower edge to trunks on the right, and each track stops at its last unit. The extracted error is 0.34 to 0.44 %, most of it the 1.1 fF that TOP2 couples into BOT1 around the centre unit.
      - The cap_group_ratio_error row at every corner.
+
+Primitives on ihp-sg13g2
+------------------------
+
+Drawing the same calls on ihp-sg13g2 changed the row drawer, which there has no li, no n implant and a pSD that
+must enclose the PMOS gates. The signed-off cells of prim_sg13g2 and 16 variants of mos, pair, mirror, rings and
+shields (fingers of 0.3 to 10 um, lengths of 0.13 to 10 um, 60 fingers in a row, double rings, shields on metal1 and
+metal4), drawn once outside CI, went through signoff's drc and lvs. These cases failed, and each is repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covered by
+   * - G1
+     - A first draw kept the tap strip under the row without contacts, because metal1 over them would short the diffusion strips' metal1 that crosses it. Seven cells failed LU.d1 and LU.d in KLayout: a tie's active may run at most 6 um beyond a contact.
+     - serious
+     - The strip lies under the lowest met2 track with contacts and a metal1 bar, and no strip is drawn above a row. With four nets below it reaches fingers up to 17.09 um, beyond the models' 10 um.
+     - prim_sg13g2's drc on every row cell; the tap-distance tests on both kits (tests/test_taps.py).
+   * - G2
+     - ``mos(k, 1.0, 0.15, 4, 'pfet')`` failed NW.c: the well's top edge was set by the n tap's enclosure (NW.e, 0.24 um), less than the 0.31 um that P+ active needs.
+     - serious
+     - The well reaches the larger of both above the row. On sky130A both are 0.18 um, so its cells are unchanged.
+     - prim_sg13g2's drc on mos_pfet and mirror_pfet_nring.
+   * - G3
+     - ``mos(k, 0.15, 0.13)``, at the kit's own w_min, drew contacts beyond the active (Cnt.g): a 0.16 um contact 0.07 um inside the active needs 0.3 um.
+     - minor
+     - Rows refuse a finger narrower than its contact with a RequestError citing Cnt.a and Cnt.c. The kit's PCell widens the active at the contact, which the row drawer does not do.
+     - tests/test_prim.py draws the narrowest contacted finger and refuses one grid step less, on both kits.
+   * - G4
+     - ``shield(k, layer='met4')`` raised KitError, because the kit file held Magic's coefficients only up to metal3.
+     - minor
+     - Metal4's coefficients from the kit's Magic extraction file. Metal5, under TopMetal1, is refused with a RequestError, because the shield's via naming has no via between them.
+     - tests/test_shield.py shields every metal that has a metal above it on both kits and compares the added capacitance with Magic's.
+   * - G5
+     - The kit's KLayout LVS deck failed the four mirrors ("device sg13_lv_nmos L=1 W=4 only in the netlist"): it keeps no device whose terminals all lie on one net, while the layout draws the shorted dummies.
+     - minor
+     - The netlist given to the deck leaves such devices out. signoff's Magic and netgen LVS still compares them, and both LVS runs match on every cell.
+     - make KIT=ihp-sg13g2 klayout-lvs in CI; tests/test_klayout_lvs.py on recorded reports.
 
 Review of the trim
 ------------------

@@ -49,15 +49,6 @@ The rules the drawer uses are in ``coqline/kits/sky130A.toml``, each with the ru
 Magic prints (``ct.2``, ``licon.11``, ``diff/tap.8``). The npc enclosure of a poly contact (0.1 um) is cited from
 the rule manual as licon.15, because neither deck prints it.
 
-Cell names
-----------
-
-A primitive is named from its request (``pair_nfet_w2_l0p5_f8_ABBA_d2``, ``mirror_pfet_1x8_w1_l0p5_d2`` or
-``..._nring_VDD_s1`` for a ring), unless a name is given. ``cell.write`` walks every cell under the top cell and
-fails with ``LayoutError`` when two different cells share a name, naming both requests, because a GDS keeps only
-one cell of each name and every instance of the other would silently become a copy of it. The same request placed
-twice is written once.
-
 On ihp-sg13g2
 ~~~~~~~~~~~~~
 
@@ -71,6 +62,15 @@ most 6 um beyond its contacts (LU.d, LU.d1). With at most four nets below, the s
 within the 20 um of LU.b, less the 0.1 um kept in hand, and the models are fitted for fingers up to 10 um
 (``w_max``), which binds first. A finger must also hold a contact inside Cnt.c, so rows on this kit take widths
 from 0.3 to 10 um, and netlists give W and L in um with the unit written out, because the models read metres.
+
+Cell names
+----------
+
+A primitive is named from its request (``pair_nfet_w2_l0p5_f8_ABBA_d2``, ``mirror_pfet_1x8_w1_l0p5_d2`` or
+``..._nring_VDD_s1`` for a ring), unless a name is given. ``cell.write`` walks every cell under the top cell and
+fails with ``LayoutError`` when two different cells share a name, naming both requests, because a GDS keeps only
+one cell of each name and every instance of the other would silently become a copy of it. The same request placed
+twice is written once.
 
 Calls
 -----
@@ -288,60 +288,118 @@ than one top cell, or a record without rings fails. ``make KIT=sky130A rings`` r
 Signed-off cells
 ----------------
 
-``make KIT=sky130A prim`` draws the cells below, and ``signoff run signoff/prim_sky130.toml`` checks them. The
-figures are from that run on the configuration prim_sky130 (corners tt, ss_hot and ff_cold).
+``make KIT=sky130A prim`` and ``make KIT=ihp-sg13g2 prim`` draw the cells below with the same calls, and
+``signoff run signoff/prim_sky130.toml`` and ``signoff run signoff/prim_sg13g2.toml`` check them. Each figure is
+from that kit's run (corners tt, ss_hot and ff_cold of its configuration), both ending in SIGNOFF PASS. The area is
+signoff's LVS figure and the wiring its extracted capacitance. The ihp-sg13g2 cells are larger because the rows
+keep 0.63 um from their taps and draw the tap strip under the tracks, its resistor is 0.5 um wide against 0.35 um,
+and its MIM units are spaced for the metal5 density.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - call
-     - area (um2)
-     - wiring (fF)
+     - sky130A area (um2)
+     - sky130A wiring (fF)
+     - ihp-sg13g2 area (um2)
+     - ihp-sg13g2 wiring (fF)
    * - mos_nfet
      - ``mos(k, 1.0, 0.15, 4, 'nfet')``
      - 17.5
      - 4.1
+     - 24.0
+     - 4.0
    * - mos_pfet
      - ``mos(k, 1.0, 0.15, 4, 'pfet')``
      - 17.8
      - 5.9
+     - 24.9
+     - 4.6
    * - pair
      - ``pair(k, 2.0, 0.5, fingers=8, place='ABBA', dummies=2)``
      - 120.4
      - 25.9
+     - 151.0
+     - 29.5
    * - mirror
      - ``mirror(k, ratio=(1, 4), w=2.0, l=1.0)``
      - 108.7
      - 17.7
+     - 133.8
+     - 21.0
    * - pair_ring
      - ``guard_ring(k, around=pair, tap='p')``
      - 204.6
      - 26.2
+     - 240.9
+     - 29.6
    * - mirror_long
-     - ``mirror(k, ratio=(3, 5), w=1.5, l=0.8)``, a 38.75 um row
+     - ``mirror(k, ratio=(3, 5), w=1.5, l=0.8)``
      - 216.0
      - 41.3
+     - 269.6
+     - 47.3
    * - mirror_pfet_nring
      - ``guard_ring(k, around=mirror(k, ratio=(1, 8), w=1.0, l=0.5, kind='pfet'), tap='n')``
      - 182.8
      - 44.9
+     - 217.6
+     - 23.9
    * - mirror_halfgrid
      - ``mirror(k, ratio=(3, 4), w=3.405, l=0.325)``
      - 96.6
      - 20.7
+     - 123.2
+     - 21.1
    * - cap_array
      - ``cap_array(k, unit_ff=250, groups=(1, 30))``
      - 10906
      - 531.7
+     - 26386
+     - 654.4
    * - res_serp
-     - ``res_serp(k, ohms=1e6, w=0.35)``, 16 segments of 8.5 um
+     - ``res_serp(k, ohms=1e6)``, at the narrowest width
      - 231.3
      - 12.3
+     - 293.4
+     - 48.2
    * - shield_in
      - 100 um of ``shield(k, net='IN')`` into an NMOS gate
      - 649.6
      - 25.9
+     - 717.4
+     - 29.1
+
+.. list-table:: Figures of the specification's rows, from the same two runs
+   :header-rows: 1
+
+   * - row
+     - limit
+     - sky130A
+     - ihp-sg13g2
+   * - res_value_error at tt (%)
+     - at most 2
+     - 0.031
+     - 0.0099
+   * - cap_group_ratio_error, worst corner (%)
+     - at most 1
+     - 0.44 (ff_cold)
+     - 0.089 (ff_cold)
+   * - mirror_ratio_error, worst corner (%)
+     - at most 2
+     - below 1e-10
+     - 0.00019 (ff_cold)
+   * - pair_offset_sigma at tt, 30 samples (mV)
+     - stretch, no limit
+     - 1.73
+     - 1.55
+
+On ihp-sg13g2 the kit's own KLayout LVS deck also runs on every cell (``make KIT=ihp-sg13g2 klayout-lvs``), and
+every cell matches there as in signoff's Magic and netgen. The two disagree on nothing, but they read dummies
+differently. The deck keeps no device whose terminals all lie on one net, so the netlist it is given leaves out the
+mirrors' and the capacitor array's shorted dummies, which signoff's LVS compares. The pair's dummies have their body
+on B and stay in both.
 
 mirror_long, mirror_pfet_nring and mirror_halfgrid guard the repairs of the held-out cases R3-1, R3-2 and R3-4
 in signoff's DRC. The tap strip lies
@@ -357,5 +415,6 @@ The capacitor array's group ratio error is 0.39 %, 0.34 % and 0.44 % at tt, ss_h
 of 1 %, and the resistor's error 0.031 % at tt against 2 %, both in the same run.
 
 The pair's offset over 30 fixed-seed mismatch samples at tt has a sigma of 1.73 mV. With 8 um2 of gate per side,
-Pelgrom's law (sigma = sqrt(2) A_VT / sqrt(W L)) puts that at an A_VT of 3.5 mV um per device. The row is a stretch
+Pelgrom's law (sigma = sqrt(2) A_VT / sqrt(W L)) puts that at an A_VT of 3.5 mV um per device. The same pair on
+ihp-sg13g2 reads 1.55 mV, an A_VT of 3.1 mV um. The row is a stretch
 row of the specification, with no limit.

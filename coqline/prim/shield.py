@@ -18,8 +18,8 @@ def stack(k, layer):
         raise prim.RequestError(f"layer must be a metal of {k.name} with a metal above it ({', '.join(usable)}), "
                                 f"not {layer!r}")
     if layer not in usable:
-        raise prim.RequestError(f"{layer} has no metal above it in {k.name}, so nothing can shield it from above; "
-                                f"use {', '.join(usable)}")
+        raise prim.RequestError(f"{layer} has no metal above it that the shield can draw on {k.name}, so nothing can "
+                                f"shield it from above; use {', '.join(usable)}")
     number = int(layer[3:])
     return f"met{number + 1}", f"via{number}"
 

@@ -3,9 +3,9 @@
 coqline draws, nets and verifies the front end of a pulsed time-of-flight LADAR receiver on two open PDKs,
 SKY130 (sky130A, 1.8 V) and IHP SG13G2 (ihp-sg13g2, 1.2 V). Every layout is drawn with gdstk by the project's own
 generators from one data file per kit, and every schematic netlist is written from the request, never read back
-from the layout. This release holds the kit data of both kits, the sky130A matched primitives (transistor, matched pair,
-current mirror and guard ring) and its passive primitives (MIM capacitor array, serpentine resistor and shielded
-route); no primitive is drawn on ihp-sg13g2 yet. The charge amplifier (ctia) exists as a schematic on sky130A, with its sizing model and benches; its layout and
+from the layout. This release holds the kit data of both kits and the primitives on both, drawn by the same calls:
+the matched primitives (transistor, matched pair, current mirror and guard ring) and the passive primitives (MIM
+capacitor array, serpentine resistor and shielded route). The charge amplifier (ctia) exists as a schematic on sky130A, with its sizing model and benches; its layout and
 the discriminator are not built yet. What is still open is
 listed in `signoff/pending`.
 
@@ -18,9 +18,11 @@ source (it makes a virtual environment in `.venv` and installs the package with 
     make test
 
 The cells are written to `build/sky130A/prim/CELL/CELL.{gds,spice,json}` and the ctia's netlist to
-`build/sky130A/ctia/ctia.spice`. `make KIT=sky130A signoff` runs the
-sign-off of the primitives and of the ctia's schematic, and `make KIT=sky130A rings` runs the guard-ring check on the ringed cells. Both use the
-cells that `make prim` drew and draw them again only when a source has changed.
+`build/sky130A/ctia/ctia.spice`. `make KIT=ihp-sg13g2 prim` draws the same cells on ihp-sg13g2 into
+`build/ihp-sg13g2/prim/`. `make KIT=sky130A signoff` runs the sign-off of the primitives and of the ctia's
+schematic, `signoff run signoff/prim_sg13g2.toml` that of the ihp-sg13g2 primitives, and `make KIT=... rings` the
+guard-ring check on the ringed cells. They use the cells that `make prim` drew and draw them again only when a
+source has changed.
 
 `make KIT=ihp-sg13g2 klayout-lvs` runs the kit's own KLayout LVS deck (`run_lvs.py --run_mode=deep`) on every
 ihp-sg13g2 primitive, two cells at a time, as a second check beside signoff's Magic and netgen. Each cell's netlist
@@ -36,7 +38,7 @@ that left no result fails the target with the cell's name and the deck's words.
 | ngspice 45 | benches and the tests that simulate |
 | `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen), extraction and the specification's rows over corners and mismatch |
 | Magic 8.3, netgen, KLayout 0.30 | called by `signoff` |
-| the sky130A and ihp-sg13g2 kits in `$PDK_ROOT` | models, rule decks and layer maps (ihp-sg13g2's models for its gm/Id tables only, so far) |
+| the sky130A and ihp-sg13g2 kits in `$PDK_ROOT` | models, rule decks and layer maps; ihp-sg13g2's KLayout LVS deck (`run_lvs.py`) |
 
 `signoff` is not part of this repository, and the project needs it. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is not a sign-off.
