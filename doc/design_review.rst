@@ -257,6 +257,8 @@ metal4), drawn once outside CI, went through signoff's drc and lvs. These cases 
      - The netlist given to the deck leaves such devices out. signoff's Magic and netgen LVS still compares them, and both LVS runs match on every cell.
      - make KIT=ihp-sg13g2 klayout-lvs in CI; tests/test_klayout_lvs.py on recorded reports.
 
+Two random draws through the same calls on ihp-sg13g2, of 40 and 80 requests over mos, pair and mirror, about two in five of them drawn inside a p or n ring (seeds 13 and 29, widths from 0.3 to 10 um and lengths from 0.13 to 5 um, requests that the calls refuse left out), passed signoff's drc and lvs on all 120 cells. They were a score, run once outside CI, and gate nothing.
+
 Review of the trim
 ------------------
 
