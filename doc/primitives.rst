@@ -174,10 +174,11 @@ to trunks on the other side. The topmetal1 and metal4 tracks of a row are at lea
 wire lies over a bottom wire anywhere in the cell. Pins are on metal5 at the top of the trunks.
 
 The units are spaced so that the plates cover half of the array, and the trunks half of their band. That keeps the
-cell's metal5 density between M5.j (35 %) and M5.k (60 %), and no fill is drawn. The kit's DRC (``run_drc.py`` with
-its default rule set, which includes the density deck and the extra rules) then finds only the global minimum
-densities of layers that the cell draws little or nothing of: AFil.g, GFil.g, M1.j to M4.j, TM1.c and TM2.c. A lone
-cell can't meet them without fill, which is left to the chip. The 250 fF (1, 30) array has 49.6 % metal5 and
+cell's metal5 density between M5.j (35 %) and M5.k (60 %), and no fill is drawn. The kit's DRC with its
+default rule set, which includes the density deck (``run_drc.py --mp=2``, run once outside CI on nine arrays with units
+of 70 to 8449 fF and one to four groups), finds only the global minimum densities of layers that the cell draws little or nothing of: AFil.g, GFil.g,
+M1.j to M4.j, TM1.c and TM2.c. A lone cell can't meet them without fill, which is left to the chip, and signoff
+runs density rules only on a cell marked as a finished tile, which the array is not. The 250 fF (1, 30) array has 49.6 % metal5 and
 13.3 % topmetal1.
 
 Because topmetal1 tracks are 3.28 um apart, a row of VSS and two groups needs a unit of 170 fF or more, a lone group

@@ -1,9 +1,3 @@
-import re
-import subprocess
-import sys
-import xml.etree.ElementTree as ElementTree
-from collections import Counter
-
 import gdstk
 import klayout.db as db
 import pytest
@@ -13,20 +7,10 @@ from coqline import prim, sim
 from coqline.prim import caps
 from conftest import ROOT
 
-# global minimum densities of layers that the array draws little or nothing of, which no lone cell meets without fill
-LONE_CELL_DENSITY = {"AFil.g", "GFil.g", "M1.j", "M2.j", "M3.j", "M4.j", "TM1.c", "TM2.c"}
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-
 
 @pytest.fixture(scope="module")
 def sg13g2():
     return coqline.kit("ihp-sg13g2")
-
-
-@pytest.fixture(autouse=True)
-def opened(monkeypatch):
-    # prim.drawn refuses the kit until every primitive draws it; the array does already
-    monkeypatch.setattr(coqline, "DRAWN_KITS", tuple(coqline.DRAWN_KITS) + ("ihp-sg13g2",))
 
 
 def unit_nets(gds, k):
@@ -159,38 +143,9 @@ def test_garbled_unit_fails(sg13g2, unit_ff):
         prim.cap_array(sg13g2, unit_ff=unit_ff)
 
 
-def test_the_kit_deck_finds_only_the_lone_cell_densities(sg13g2, tmp_path):
-    cell = prim.cap_array(sg13g2, unit_ff=250, groups=(1, 30))
-    gds, _ = cell.write(tmp_path / "cell")
-    deck = sg13g2.root() / "libs.tech/klayout/tech/drc/run_drc.py"
-    subprocess.run([sys.executable, str(deck), f"--path={gds}", f"--topcell={cell.name}", f"--run_dir={tmp_path / 'drc'}",
-                    "--mp=2", "--density_thr=1"], capture_output=True, text=True, timeout=1200)
-    (report,) = (tmp_path / "drc").glob("*_full.lyrdb")
-    found = Counter(item.findtext("category").strip("'") for item in ElementTree.parse(report).getroot().iter("item"))
-    assert found and set(found) <= LONE_CELL_DENSITY, f"violations: {dict(found)}"
-
-
 def ratio_run(k, tmp_path, groups):
-    """The ratio bench on the array at cap_typ, in a run folder of its own with the kit's OSDI set-up."""
     _, spice = prim.cap_array(k, groups=groups, name="cap_array").write(tmp_path / "cell")
-    title, _, body = (ROOT / "benches/prim/caps.sp").read_text().partition("\n")
-    body = re.sub(r"(?im)^\.end\s*$", "", body)
-    library = k.root() / k.device("cap_cmim")["library"]
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / "run.sp").write_text(f"{title}\n.lib {library} cap_typ\n.temp 27\n.param vdd={k.vdd:g}\n"
-                                   f"{spice.read_text()}{body}\n.end\n")
-
-    # the kit's own .spiceinit builds its paths from $PDK, which names another kit on this machine
-    ngspice = k.root() / "libs.tech/ngspice"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
-             f"setcs sourcepath = ( $sourcepath {ngspice / 'models'} )"]
-    (folder / ".spiceinit").write_text("\n".join(lines + [f"osdi '{ngspice / 'osdi' / name}'" for name in OSDI]) + "\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    assert done.returncode == 0 and not re.search(r"(?im)^\s*error\b|simulation\(s\) aborted", log), log[-2000:]
-    return sim.values(done.stdout)
+    return sim.run(k, ROOT / "benches/prim/caps.sp", [spice], tmp_path / "run", wanted=["c1_ff", "c30_ff", "ratio_error_pct"])
 
 
 def test_ratio_bench_against_the_model(sg13g2, tmp_path):

@@ -2,6 +2,7 @@ import json
 
 import pytest
 
+import coqline
 from coqline import prim, sim
 from coqline.check import rings
 from coqline.prim.res import plan, res_serp, segment_ohms, shortest
@@ -19,21 +20,27 @@ def least(k, w):
     return segment_ohms(k, w, shortest(k, w))
 
 
-def measured(k, cell, folder):
+def measured(k, cell, folder, corner="tt"):
     _, spice = cell.write(folder / "cell")
-    return sim.run(k, BENCH, [spice], folder / "run", wanted=["ohms", "error_pct"])
+    return sim.run(k, BENCH, [spice], folder / "run", corner=corner, wanted=["ohms", "error_pct"])
 
 
-@pytest.mark.parametrize("ohms, w", [(1e6, 0.35), (50e3, 0.35), (5e6, 0.69), (20e3, 5.73)])
-def test_predicted_value_matches_a_dc_run(k, tmp_path, ohms, w):
-    cell = res_serp(k, ohms, w, name="res_serp")
-    figures = measured(k, cell, tmp_path)
+# values and widths of each kit's resistor, from one square to 20 MOhm
+DC_CASES = {"sky130A": [(1e6, 0.35), (50e3, 0.35), (5e6, 0.69), (20e3, 5.73)],
+            "ihp-sg13g2": [(1e6, 0.5), (50e3, 0.5), (3.5e3, 0.5), (330e3, 0.62), (5e6, 1.0), (20e3, 5.0), (1.5e3, 2.0)]}
+
+
+@pytest.mark.parametrize("kit_name, ohms, w", [(name, ohms, w) for name, cases in DC_CASES.items() for ohms, w in cases])
+def test_predicted_value_matches_a_dc_run(kit_name, tmp_path, ohms, w):
+    kit = coqline.kit(kit_name)
+    cell = res_serp(kit, ohms, w, name="res_serp")
+    figures = measured(kit, cell, tmp_path)
     assert figures["ohms"] == pytest.approx(cell.record["ohms"], rel=0.01)
     assert figures["ohms"] == pytest.approx(ohms, rel=0.01)
 
 
-def test_bench_reads_the_requested_value(k, tmp_path):
-    figures = measured(k, res_serp(k, name="res_serp"), tmp_path)
+def test_bench_reads_the_requested_value(kit, tmp_path):
+    figures = measured(kit, res_serp(kit, name="res_serp"), tmp_path)
     assert figures["error_pct"] < 1
 
 
@@ -119,8 +126,8 @@ def test_netlist_is_a_string_of_the_drawn_segments(k, tmp_path, ohms, w):
     assert {text for text, *_ in labels} == {"P", "N", "VSS"}
 
 
-def test_ring_is_closed_around_the_resistor(k, tmp_path):
-    gds, _ = res_serp(k, name="res_serp").write(tmp_path / "res_serp")
+def test_ring_is_closed_around_the_resistor(kit, tmp_path):
+    gds, _ = res_serp(kit, name="res_serp").write(tmp_path / "res_serp")
     assert rings.check(gds, json.loads(gds.with_suffix(".json").read_text())) == []
 
 

@@ -1,14 +1,13 @@
-import json
 import tomllib
 
 import pytest
 
 import coqline
 from coqline import prim, sim
-from coqline.check import rings
 from coqline.prim.res import plan, res_serp, segment_ohms, shortest
 from conftest import ROOT
 from drawn import shapes
+from test_res import least, measured
 
 BENCH = ROOT / "benches/prim/res.sp"
 LIMITS = ROOT / "signoff/prim_sg13g2.limits.toml"
@@ -20,29 +19,6 @@ WIDTH = 0.5
 @pytest.fixture(scope="module")
 def sg13g2():
     return coqline.kit("ihp-sg13g2")
-
-
-def least(k, w):
-    return segment_ohms(k, w, shortest(k, w))
-
-
-def measured(k, cell, folder, corner="tt"):
-    _, spice = cell.write(folder / "cell")
-    return sim.run(k, BENCH, [spice], folder / "run", corner=corner, wanted=["ohms", "error_pct"])
-
-
-@pytest.mark.parametrize("ohms, w", [(1e6, WIDTH), (50e3, 0.5), (3.5e3, 0.5), (330e3, 0.62), (5e6, 1.0),
-                                     (20e3, 5.0), (1.5e3, 2.0)])
-def test_predicted_value_matches_a_dc_run(sg13g2, tmp_path, ohms, w):
-    cell = res_serp(sg13g2, ohms, w, name="res_serp")
-    figures = measured(sg13g2, cell, tmp_path)
-    assert figures["ohms"] == pytest.approx(cell.record["ohms"], rel=0.01)
-    assert figures["ohms"] == pytest.approx(ohms, rel=0.01)
-
-
-def test_bench_reads_the_requested_value(sg13g2, tmp_path):
-    figures = measured(sg13g2, res_serp(sg13g2, 1e6, WIDTH, name="res_serp"), tmp_path)
-    assert figures["error_pct"] < 1
 
 
 def test_wcs_sheet_reads_through_the_runner(sg13g2, tmp_path):
@@ -156,11 +132,6 @@ def test_implants_and_blocks_cover_the_poly(sg13g2, tmp_path):
     for layer in ("nsd", "extblock"):
         assert found[k.layer(layer)] == [pytest.approx(wanted)]
     assert pytest.approx(wanted) in found[k.layer("psd")]
-
-
-def test_ring_is_closed_around_the_resistor(sg13g2, tmp_path):
-    gds, _ = res_serp(sg13g2, 1e6, WIDTH, name="res_serp").write(tmp_path / "res_serp")
-    assert rings.check(gds, json.loads(gds.with_suffix(".json").read_text())) == []
 
 
 def test_record_and_name_follow_the_request(sg13g2):
