@@ -1,6 +1,7 @@
-* ctia on {{ kit }}, written by coqline from its sizing, not from the layout
+* ctia on {{ kit.name }}, written by coqline from its sizing, not from the layout
 {% macro mos(name, d, g, s, b, device) -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ device.model }} w={{ '%g' % device.w }} l={{ '%g' % device.l }} m={{ device.m }}
+{% set junction = device.junctions(kit) %}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ device.model }} w={{ '%g' % device.w }} l={{ '%g' % device.l }} m={{ device.m }} ad={{ '%g' % junction.ad }} as={{ '%g' % junction.as_ }} pd={{ '%g' % junction.pd }} ps={{ '%g' % junction.ps }}
 {%- endmacro %}
 {% macro cap(name, top, bottom, c) -%}
 X{{ name }} {{ top }} {{ bottom }} {{ mim }} w={{ '%g' % c.side }} l={{ '%g' % c.side }} m={{ c.m }}

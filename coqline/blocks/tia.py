@@ -8,6 +8,7 @@ import jinja2
 from coqline.prim import RequestError
 from coqline.blocks import trim
 from coqline.prim import res as resistors
+from coqline.prim import row
 from coqline.sizing import passives
 
 TEMPLATE = Path(__file__).with_name("ctia.spice.j2")
@@ -22,6 +23,10 @@ class Mos:
     w: float
     l: float
     m: int = 1
+
+    def junctions(self, k):
+        """ad, as_, pd and ps of one finger where the m fingers are drawn as one row."""
+        return row.junctions(k, self.w, self.l, self.m)
 
 
 @dataclass
@@ -54,7 +59,7 @@ class Ctia:
 
     def spice(self):
         template = jinja2.Template(TEMPLATE.read_text(), keep_trailing_newline=True, trim_blocks=True)
-        text = template.render(kit=self.kit.name, s=SimpleNamespace(**self.sizes), mim=MIM, poly=POLY,
+        text = template.render(kit=self.kit, s=SimpleNamespace(**self.sizes), mim=MIM, poly=POLY,
                                shaper_resistor=self.shaper)
         return (self.trim.spice() if self.trim else "") + text
 

@@ -63,6 +63,31 @@ def pitch(k, l):
     return round(l + strip, 6)
 
 
+@dataclass(frozen=True)
+class Junctions:
+    """One finger's drain and source diffusion, in um2 and um."""
+    ad: float
+    as_: float
+    pd: float
+    ps: float
+
+
+def junctions(k, w, l, fingers):
+    """Drain and source junctions of a row of fingers drawn as mos draws it (strips S, D, S, ...), per finger: the
+    row's totals over its fingers, so that m = fingers gives the row back."""
+    for name, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be a positive number of um, not {value!r}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    strip = round(pitch(k, l) - l, 6)
+    drains, sources = (fingers + 1) // 2, fingers // 2 + 1
+
+    # pd and ps include the gate edge, as magic extracts them and the kit's permod = 1 expects
+    return Junctions(ad=round(drains * strip * w / fingers, 6), as_=round(sources * strip * w / fingers, 6),
+                     pd=round(drains * 2 * (strip + w) / fingers, 6), ps=round(sources * 2 * (strip + w) / fingers, 6))
+
+
 def _implant_margin(k):
     """How far an implant edge stays from the row's diffusion, or from its gates where a rule says so."""
     gate = k.rule("implant_enclose_gate") if k.has("implant_enclose_gate") else 0.0

@@ -124,7 +124,7 @@ BRANCHES = (
 HEADROOM = ("MN1", "MNC", "MP1", "MP3", "MN3", "MA1", "MA2", "MO1", "MO2")
 PARAMETERS = ("id", "gm", "gds", "vds", "vgs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo",
               "capbd", "capbs")
-MOS = re.compile(r"^X(\w+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+) m=(\d+)$", re.M)
+MOS = re.compile(r"^X(\w+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+) m=(\d+)(?: \w+=\S+)*$", re.M)
 
 
 class ModelError(RuntimeError):
