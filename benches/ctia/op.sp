@@ -17,8 +17,12 @@ optran 0 0 1 10n 100u 0
 set sourcepath = ( $sourcepath $ROOT/benches/ctia )
 set trim_settle
 trim_search
-op
-let idd_ma = -1000 * i(vdd)
+
+* the supply from a short transient, because the branch currents of an operating point that ngspice took from its
+* transient fallback still hold the capacitors' currents of the transient's last step
+tran 100p 5n
+meas tran idd_average avg i(vdd) from=1n to=5n
+let idd_ma = -1000 * idd_average
 print idd_ma
 .endc
 .end

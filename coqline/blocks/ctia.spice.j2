@@ -67,17 +67,40 @@ X{{ name }}_{{ index }} {{ a if index == 0 else name ~ '_' ~ index }} {{ b if in
 {{ cap('CH', 'PRE', 'SH', s.shaper_cap) }}
 {{ shaper_resistor }}
 
+* A2's bias: a constant-gm loop whose resistor matches RO, so gm_A2 x RO holds over process and temperature
+{{ mos('MGA', 'GG', 'GG', 'VDD', 'VDD', s.gm_unit) }}
+{{ mos('MGB', 'GN', 'GG', 'GS', 'VDD', s.gm_wide) }}
+{{ res('RG', 'VDD', 'GS', s.gm_resistor) }}
+{{ mos('MGN1', 'GN', 'GN', 'VSS', 'VSS', s.gm_sink) }}
+{{ mos('MGN2', 'GG', 'GN', 'VSS', 'VSS', s.gm_sink) }}
+{{ res('RGT', 'GG', 'GT', s.bias_filter) }}
+{{ cap('CGT', 'VDD', 'GT', s.bias_cap) }}
+
+* start-up: SU stays high until the loop's NMOS carry current, and pulls GG down meanwhile
+{{ mos('MSU1', 'SU', 'VSS', 'VDD', 'VDD', s.start_pull) }}
+{{ mos('MSU2', 'SU', 'GN', 'VSS', 'VSS', s.start_sense) }}
+{{ mos('MSU3', 'GG', 'SU', 'VSS', 'VSS', s.start_kick) }}
+
 * A2: PMOS pair, SH against VB2
 {{ mos('MA1', 'D1', 'SH', 'TA', 'VDD', s.a2_pair) }}
 {{ mos('MA2', 'N1', 'VSS', 'TA', 'VDD', s.a2_pair) }}
-{{ mos('MAT', 'TA', 'PB', 'VDD', 'VDD', s.a2_tail) }}
+{{ mos('MAT', 'TA', 'GT', 'VDD', 'VDD', s.a2_tail) }}
 {{ mos('MAL1', 'D1', 'D1', 'VSS', 'VSS', s.a2_load) }}
 {{ mos('MAL2', 'N1', 'D1', 'VSS', 'VSS', s.a2_load) }}
 
-* pole pair: transimpedance stage from N1 to OUT
+* pole pair: push-pull transimpedance stage from N1 to OUT, MO2's gate AC-coupled from N1 and biased from PB
 {{ mos('MO1', 'OUT', 'N1', 'VSS', 'VSS', s.buffer_n) }}
-{{ mos('MO2', 'OUT', 'PB', 'VDD', 'VDD', s.buffer_load) }}
+{{ mos('MO2', 'OUT', 'PO', 'VDD', 'VDD', s.buffer_p) }}
+{{ cap('CO3', 'N1', 'PO', s.push_cap) }}
+{{ res('RO3', 'PB', 'PO', s.push_bias) }}
 {{ res('RO', 'OUT', 'N1', s.buffer_feedback) }}
 {{ cap('CO1', 'N1', 'VSS', s.pole_cap) }}
+
+* the pole pair follows the trim: each TRIM bit low hangs its share of N1's capacitance on VDD through a PMOS
+{% for bit in range(4) %}
+{{ cap('CT' ~ bit, 'N1', 'NT' ~ bit, s.pole_trim[bit]) }}
+{{ mos('MT' ~ bit, 'NT' ~ bit, 'TRIM' ~ bit, 'VDD', 'VDD', s.pole_switch[bit]) }}
+{{ res('RT' ~ bit, 'NT' ~ bit, 'VDD', s.pole_bleed) }}
+{% endfor %}
 {{ cap('CO2', 'OUT', 'VSS', s.output_cap) }}
 .ends ctia

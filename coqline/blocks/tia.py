@@ -96,7 +96,7 @@ def resistor(k, ohms, w=0.35):
     return Res(segments, w, l, parallel, segments * resistors.segment_ohms(k, w, l) / parallel)
 
 
-def ctia(k, cp_pf=2.5, cf_ff=250, ratio=30, ch_pf=2, rh_ohm=500, sizes=None):
+def ctia(k, cp_pf=2.5, cf_ff=250, ratio=30, ch_pf=2, rh_ohm=600, sizes=None):
     """The charge amplifier: ports IN OUT HG TRIM3..TRIM0 IBIAS VDD VSS. ratio is the number of C_F units that
     low gain adds to the one of high gain."""
     cp_pf, cf_ff, ch_pf, rh_ohm = (_number(name, value) for name, value in
@@ -121,10 +121,13 @@ def mirror(model, unit, amps, reference=10e-6):
 
 def default_sizes(k, models, cf_ff, ratio, ch_pf, currents=None):
     n, p = k.device("nfet")["model"], k.device("pfet")["model"]
-    amps = dict(input=2.0e-3, second=0.3e-3, output=0.3e-3, a2=0.6e-3, buffer=0.2e-3, replica_ratio=22.5)
+    amps = dict(input=2.0e-3, second=0.3e-3, output=0.3e-3, a2=0.6e-3, buffer=0.3e-3, replica_ratio=22.5,
+                ro=1.33e3, gm_ohms=7e3,
+                pole_fixed=3e-12, pole_unit=0.2e-12, switch_fingers=2)
     amps.update(currents or {})
     ref_n, ref_p = Mos(n, 5, 1, 2), Mos(p, 5, 1, 4)
     input_p = Mos(p, 5, 0.15, 90)
+    gm_unit = Mos(p, 5, 0.25, 4)
     replica_p = Mos(p, 5, 0.15, max(1, round(input_p.m / amps["replica_ratio"])))
     unit = capacitor(models, cf_ff * 1e-15)
     group = Cap(unit.side, ratio, ratio * unit.farads)
@@ -145,8 +148,15 @@ def default_sizes(k, models, cf_ff, ratio, ch_pf, currents=None):
         inverter_p=Mos(p, 1, 0.15, 2), inverter_n=Mos(n, 1, 0.15, 1),
         feedback_resistor=resistor(k, 1e6),
         shaper_cap=capacitor(models, ch_pf * 1e-12),
-        a2_pair=Mos(p, 5, 0.25, 135), a2_tail=mirror(p, ref_p, amps["a2"]), a2_load=Mos(n, 5, 2, 24),
-        buffer_n=Mos(n, 5, 0.5, 20), buffer_load=mirror(p, ref_p, amps["buffer"]),
-        buffer_feedback=resistor(k, 2e3, w=1.41), pole_cap=capacitor(models, 3e-12),
-        output_cap=capacitor(models, 0.1e-12),
+        gm_unit=gm_unit, gm_wide=Mos(p, gm_unit.w, gm_unit.l, 4 * gm_unit.m), gm_sink=Mos(n, 5, 1, 2),
+        gm_resistor=resistor(k, amps["gm_ohms"], w=1.41),
+        start_pull=Mos(p, 0.42, 20, 1), start_sense=Mos(n, 5, 1, 2), start_kick=Mos(n, 1, 1, 1),
+        a2_pair=Mos(p, 5, 0.25, 135), a2_tail=mirror(p, gm_unit, amps["a2"]), a2_load=Mos(n, 5, 2, 24),
+        buffer_n=Mos(n, 5, 0.5, 20), buffer_p=Mos(p, 5, 0.5, 38),
+        push_cap=capacitor(models, 2e-12), push_bias=resistor(k, 500e3),
+        buffer_feedback=resistor(k, amps["ro"], w=1.41), pole_cap=capacitor(models, amps["pole_fixed"]),
+        pole_trim=[capacitor(models, amps["pole_unit"] * 2 ** bit) for bit in range(4)],
+        pole_switch=[Mos(p, 5, 0.15, amps["switch_fingers"] * 2 ** bit) for bit in range(4)],
+        pole_bleed=resistor(k, 200e3),
+        output_cap=capacitor(models, 0.7e-12),
     )

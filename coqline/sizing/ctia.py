@@ -40,7 +40,8 @@ SETTLED = 4e-9
 PART, NGSPICE = "part", "ngspice"
 ALIASES = {"GRP": "PRE"}
 NODES = ("IN", "PG", "XC", "X", "XF", "Y", "YZ", "PRE", "SH", "TA", "D1", "N1", "OUT", "VCAS", "IBIAS", "NB",
-         "PD", "PB", "HGB")
+         "PD", "PB", "HGB", "PO", "GG", "GN", "GS", "GT")
+BITS = 4
 
 # device, size, drain, gate, source; the rails and the servo's own nodes are AC ground, and the group's inner node
 # follows PRE through the group in high gain
@@ -54,11 +55,15 @@ DEVICES = (
     ("MN3", "output_sink", "PRE", "NB", "VSS"),
     ("MA1", "a2_pair", "D1", "SH", "TA"),
     ("MA2", "a2_pair", "N1", "VSS", "TA"),
-    ("MAT", "a2_tail", "TA", "PB", "VDD"),
+    ("MAT", "a2_tail", "TA", "GT", "VDD"),
     ("MAL1", "a2_load", "D1", "D1", "VSS"),
     ("MAL2", "a2_load", "N1", "D1", "VSS"),
     ("MO1", "buffer_n", "OUT", "N1", "VSS"),
-    ("MO2", "buffer_load", "OUT", "PB", "VDD"),
+    ("MO2", "buffer_p", "OUT", "PO", "VDD"),
+    ("MGA", "gm_unit", "GG", "GG", "VDD"),
+    ("MGB", "gm_wide", "GN", "GG", "GS"),
+    ("MGN1", "gm_sink", "GN", "GN", "VSS"),
+    ("MGN2", "gm_sink", "GG", "GN", "VSS"),
     ("MB0", "ref", "IBIAS", "IBIAS", "VSS"),
     ("MBP", "ref_p_sink", "PD", "NB", "VSS"),
     ("MPD", "ref_p", "PD", "PD", "VDD"),
@@ -84,6 +89,11 @@ PASSIVES = (
     ("CH", "shaper_cap", "PRE", "SH"),
     ("RO", "buffer_feedback", "OUT", "N1"),
     ("CO1", "pole_cap", "N1", "VSS"),
+    ("CO3", "push_cap", "N1", "PO"),
+    ("RO3", "push_bias", "PB", "PO"),
+    ("RG", "gm_resistor", "VDD", "GS"),
+    ("RGT", "bias_filter", "GG", "GT"),
+    ("CGT", "bias_cap", "VDD", "GT"),
     ("CO2", "output_cap", "OUT", "VSS"),
     ("RNB", "bias_filter", "IBIAS", "NB"),
     ("CNB", "bias_cap", "NB", "VSS"),
@@ -103,8 +113,9 @@ TERMS = (
     ("a2 pair", ("MA1", "MA2")),
     ("a2 loads", ("MAL1", "MAL2")),
     ("a2 tail", ("MAT",)),
-    ("pole pair", ("MO1", "MO2", "RO")),
-    ("bias lines", ("MB0", "MBP", "MPD", "MCS", "MCB", "MIN", "RNB", "RPB", "RB1", "RXF")),
+    ("pole pair", ("MO1", "MO2", "RO", "RO3")),
+    ("bias lines", ("MB0", "MBP", "MPD", "MCS", "MCB", "MIN", "RNB", "RPB", "RB1", "RXF", "MGA", "MGB", "MGN1", "MGN2",
+                    "RG", "RGT")),
 )
 
 # supply branches, each named by the device that carries it from VDD (the reference by its diode)
@@ -119,9 +130,11 @@ BRANCHES = (
     ("output stage", "MP3"),
     ("a2 pair", "MAT"),
     ("pole pair", "MO2"),
+    ("a2 bias", "MGA"),
+    ("a2 bias resistor", "MGB"),
 )
 
-HEADROOM = ("MN1", "MNC", "MP1", "MP3", "MN3", "MA1", "MA2", "MO1", "MO2")
+HEADROOM = ("MN1", "MNC", "MP1", "MP3", "MN3", "MA1", "MA2", "MAT", "MO1", "MO2")
 PARAMETERS = ("id", "gm", "gds", "vds", "vgs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo",
               "capbd", "capbs")
 MOS = re.compile(r"^X(\w+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+) m=(\d+)(?: \w+=\S+)*$", re.M)
@@ -168,9 +181,32 @@ def ratio(output, reference):
     return (output.w * output.m / output.l) / (reference.w * reference.m / reference.l)
 
 
-def currents(sizes):
+def mirrored(k, tables, reference, amps, output):
+    """The current of a mirror output of another length than its reference: the reference's V_GS at its current
+    density, and the output's density at that V_GS, both from the gm/Id tables at the drain voltage of 0.9 V."""
+    kind = "pfet" if reference.model == k.device("pfet")["model"] else "nfet"
+
+    def curve(device):
+        rows = sorted((row for row in gmid.table(k.name, kind, tables)
+                       if abs(row["l_um"] - device.l) < 1e-9 and row["vds_v"] == 0.9), key=lambda row: row["vgs_v"])
+        if not rows:
+            raise ModelError(f"the {kind} table at {tables} has no length {device.l:g} um")
+        return np.array([row["vgs_v"] for row in rows]), np.log([row["id_ua_um"] for row in rows])
+
+    levels, densities = curve(reference)
+    wanted = math.log(amps / (reference.w * reference.m) * 1e6)
+    if not densities[0] <= wanted <= densities[-1]:
+        raise ModelError(f"{amps * 1e6:.3g} uA is outside the {kind} table of the reference at {tables}")
+    gate = float(np.interp(wanted, densities, levels))
+    levels, densities = curve(output)
+    return math.exp(float(np.interp(gate, levels, densities))) * output.w * output.m * 1e-6
+
+
+def currents(sizes, loop, k=None, tables="tt"):
     """Drain currents of the mirrors, from their ratios to the 10 uA reference; the pair is the stack replica's
-    current scaled by the pair's size over the replica's."""
+    current scaled by the pair's size over the replica's, A2's tail is the constant-gm loop's current (loop, A)
+    scaled by the tail's size over the loop's unit, and the pole pair's pull-up, shorter than its reference, is
+    read from the kit's tables (the ratio of sizes where no kit is given)."""
     found = {"MB0": REFERENCE}
     found["MBP"] = found["MPD"] = REFERENCE * ratio(sizes["ref_p_sink"], sizes["ref"])
     found["MCS"] = found["MCB"] = found["MPD"] * ratio(sizes["cascode_source"], sizes["ref_p"])
@@ -179,14 +215,29 @@ def currents(sizes):
     found["MN1"] = found["MNC"] = found["MP1"] = found["MRP"] * ratio(sizes["input_p"], sizes["replica_p"])
     found["MN2"] = found["MP2"] = found["MPD"] * ratio(sizes["second_load"], sizes["ref_p"])
     found["MN3"] = found["MP3"] = REFERENCE * ratio(sizes["output_sink"], sizes["ref"])
-    found["MAT"] = found["MPD"] * ratio(sizes["a2_tail"], sizes["ref_p"])
+    found["MGA"] = found["MGB"] = found["MGN1"] = found["MGN2"] = loop
+    found["MAT"] = loop * ratio(sizes["a2_tail"], sizes["gm_unit"])
     found["MA1"] = found["MA2"] = found["MAL1"] = found["MAL2"] = found["MAT"] / 2
-    found["MO1"] = found["MO2"] = found["MPD"] * ratio(sizes["buffer_load"], sizes["ref_p"])
+    if k is None:
+        found["MO1"] = found["MO2"] = found["MPD"] * ratio(sizes["buffer_p"], sizes["ref_p"])
+    else:
+        found["MO1"] = found["MO2"] = mirrored(k, tables, sizes["ref_p"], found["MPD"], sizes["buffer_p"])
     return found
 
 
-def branches(sizes):
-    amps = currents(sizes)
+def loop_current(k, block, corner, reference, view=NGSPICE):
+    """The constant-gm loop's current at a corner, from its current at tt (reference, A) by the weak-inversion law
+    n U_T ln(K) / R_G: it goes as the absolute temperature over the loop's resistor, the resistor with its body's
+    tempco in the part view."""
+    corner = sim.corner(k, corner)
+    typical, models = passives.read(k, "tt"), passives.read(k, corner)
+    resistor = block.sizes["gm_resistor"]
+    ohms = _ohms(models, resistor, corner.temp, view == PART)
+    return reference * (corner.temp + 273.15) / 300.15 * _ohms(typical, resistor, 27, False) / ohms
+
+
+def branches(sizes, loop, k=None, tables="tt"):
+    amps = currents(sizes, loop, k, tables)
     return {label: amps[device] for label, device in BRANCHES}
 
 
@@ -200,7 +251,8 @@ def _devices(text, k):
 
 def _node(name):
     """A subcircuit node as the bench sees it: ports by their bench names, the rest inside xdut."""
-    ports = {"IN": "in", "OUT": "out", "HG": "hg", "IBIAS": "ibias", "VDD": "vdd"}
+    ports = {"IN": "in", "OUT": "out", "HG": "hg", "IBIAS": "ibias", "VDD": "vdd",
+             **{f"TRIM{bit}": f"trim{bit}" for bit in range(BITS)}}
     if name == "VSS":
         return None
     return f"v({ports.get(name, 'xdut.' + name.lower())})"
@@ -249,7 +301,6 @@ def deck(k, block):
         for parameter in PARAMETERS:
             vector = f"@{setup.prefix}.xdut.x{name.lower()}.{setup.prefix}{model}[{parameter}]"
             lines += [f"let {name.lower()}_{parameter} = {vector}", f"print {name.lower()}_{parameter}"]
-    lines += ["let idd = -i(vdd)", "print idd"]
     for name in probes:
         tag = f"probe_{name.lower()}"
         for end, node in zip("dgs", devices[name][2:]):
@@ -269,7 +320,11 @@ def deck(k, block):
         lines += ["destroy all", f"noise v({tag}_o) v{tag}_g lin 2 {gmid.FREQUENCIES[0]:g} {gmid.FREQUENCIES[1]:g}",
                   "setplot noise1", f"let {tag}_low = inoise_spectrum[0]", f"let {tag}_high = inoise_spectrum[1]",
                   f"print {tag}_low {tag}_high"]
-    lines += [".endc", ".end"]
+
+    # the supply from a short transient, because the branch currents of an operating point that ngspice took from
+    # its transient fallback still hold the capacitors' currents of the transient's last step (design review C17)
+    lines += ["tran 100p 5n", "meas tran idd_average avg i(vdd) from=1n to=5n", "let idd = -idd_average", "print idd",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
@@ -282,7 +337,7 @@ def operating_point(k, point, folder):
     (folder / "op.sp").write_text(text)
     settings = [path for path in (ROOT / "benches/ctia" / f"trim_{k.family}.spice",) if path.is_file()]
     figures = sim.run(k, folder / "op.sp", [netlist, *settings], folder / "run", corner=point.corner, wanted=["idd"])
-    expected = sum(branches(block.sizes).values())
+    expected = sum(branches(block.sizes, abs(figures["mga_id"]), k, point.tables).values())
     if abs(figures["idd"] / expected - 1) > 0.2:
         raise ModelError(f"the operating point at {point.name} draws {figures['idd'] * 1e3:.3f} mA against "
                          f"{expected * 1e3:.3f} mA from the mirrors, which looks like a wrong solution; see {folder / 'run'}")
@@ -376,11 +431,22 @@ def _from_run(k, figures, prefix, kT, noise=None):
                  thermal, flicker, "probe at the operating point")
 
 
-def devices(k, block, point, figures, kT):
+def loop_at(k, block, point, figures, view):
+    """The constant-gm loop's current at a point: as the operating point reads it, and in the part view moved by
+    the body tempco of its resistor, which ngspice drops."""
+    measured = abs(figures["mga_id"])
+    if view != PART:
+        return measured
+    models = passives.read(k, point.corner)
+    resistor = block.sizes["gm_resistor"]
+    return measured * _ohms(models, resistor, point.corner.temp, False) / _ohms(models, resistor, point.corner.temp, True)
+
+
+def devices(k, block, point, figures, kT, view=NGSPICE):
     """Each device from its gm/Id table at the model's current and the table drain voltage nearer its own; the
     switches and the gain inverter, which carry no bias current, from the operating point; and a device whose
     length the tables don't hold from a probe at its bias."""
-    amps = currents(block.sizes)
+    amps = currents(block.sizes, loop_at(k, block, point, figures, view), k, point.tables)
     found = {}
     for name, size, *_ in DEVICES:
         device = block.sizes[size]
@@ -624,7 +690,7 @@ def network(k, block, point, figures, view=PART, code=None, plan=None):
     sizes = block.sizes
     plan = plan or shaper_plan(k, block)
     chosen = trimmed(k, block, plan, point, view, code)
-    found = devices(k, block, point, figures, kT)
+    found = devices(k, block, point, figures, kT, view)
 
     chain = Network(NODES)
     sources = []
@@ -640,6 +706,10 @@ def network(k, block, point, figures, view=PART, code=None, plan=None):
         chain.conductance(a, b, 1 / ohms)
         noisy = ohms if body else _heads(models, part, temp)
         sources.append((name, a, b, 4 * kT * noisy / ohms ** 2, 0.0))
+    # a trim bit held low hangs its share of N1's capacitance on VDD through a switch far below its reactance
+    for bit in range(BITS):
+        if not chosen.code >> bit & 1:
+            chain.capacitance("N1", "VSS", _farads(models, sizes["pole_trim"][bit]))
     chain.conductance("SH", "VSS", 1 / chosen.ohms)
     sources.append(("RH", "SH", "VSS", 4 * kT * shaper(models, plan, chosen.code, temp, body)[1], 0.0))
     chain.capacitance("IN", "VSS", block.cp_pf * 1e-12)
@@ -683,11 +753,14 @@ def evaluate(k, point, figures, view=PART, code=None, plan=None):
     pole_3db = upper_3db(AC_GRID, np.abs(out_ac / sh_ac))
     a2_gain = float(np.abs(out_ac / sh_ac)[0])
 
-    # the pole pair's own f0 and Q from its two nodes' totals
+    # the pole pair's own f0 and Q from its two nodes' totals, MO2 driven from N1 through CO3's share of its gate
     n1, output = chain.index["N1"], chain.index["OUT"]
     feedback = 1 / _ohms(models, block.sizes["buffer_feedback"], temp, view == PART)
     g11, g22, c11, c22 = chain.g[n1, n1], chain.g[output, output], chain.c[n1, n1], chain.c[output, output]
-    omega = math.sqrt((g11 * g22 + feedback * (found["MO1"].gm - feedback)) / (c11 * c22))
+    push = _farads(models, block.sizes["push_cap"])
+    pull = found["MO2"]
+    gm = found["MO1"].gm + pull.gm * push / (push + pull.cgs + pull.cgd + pull.cgb)
+    omega = math.sqrt((g11 * g22 + feedback * (gm - feedback)) / (c11 * c22))
     quality = omega * c11 * c22 / (c11 * g22 + c22 * g11)
 
     # input capacitance and the loop, from the closed loop: T = -Z_pre Y_F / (1 + Z_pre Y_F)
@@ -722,7 +795,7 @@ def evaluate(k, point, figures, view=PART, code=None, plan=None):
              for label, names in TERMS}
     return Result(point, view, chosen, terms, powers, total, peak, bandwidth, shaper_3db, pole_3db,
                   omega / (2 * math.pi), quality, a2_gain, input_farads, crossover, gbw, tau_r, rise, density, found,
-                  sum(branches(block.sizes).values()))
+                  sum(branches(block.sizes, loop_at(k, block, point, figures, view), k, point.tables).values()))
 
 
 def headroom(figures):
@@ -827,7 +900,7 @@ def report(k, work=None, figures=None):
         lines += [table(result, bench, wanted, supply), ""]
         summary += [f"{point.name}: {what}" for what, _ in misses(result, wanted, supply)]
 
-    model = branches(block.sizes)
+    model = branches(block.sizes, abs(figures[found[0].name]["mga_id"]), k)
     measured = {name: measured_branches(figures[name]) for name in names}
     lines.append(f"{'supply branch (uA)':<20}{'model':>8}" + "".join(f"{name:>17}" for name in names))
     for label in model:

@@ -26,6 +26,9 @@ let second_stage = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[id])
 let output_stage = abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8[id])
 let a2_pair = abs(@m.xdut.xmat.msky130_fd_pr__pfet_01v8[id])
 let pole_pair = abs(@m.xdut.xmo2.msky130_fd_pr__pfet_01v8[id])
+let a2_bias = abs(@m.xdut.xmga.msky130_fd_pr__pfet_01v8[id])
+let a2_bias_resistor = abs(@m.xdut.xmgb.msky130_fd_pr__pfet_01v8[id])
 print idd reference reference_mirror cascode_bias servo replica input_pair second_stage output_stage a2_pair pole_pair
+print a2_bias a2_bias_resistor
 .endc
 .end
