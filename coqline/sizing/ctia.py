@@ -851,10 +851,20 @@ def main(arguments=None):
                                      description="the ctia's sizing model at the CI corners and the crossings")
     parser.add_argument("--kit", required=True, choices=list(coqline.KITS))
     parser.add_argument("--work", help="folder for the operating-point runs (a new temporary folder if not given)")
+    parser.add_argument("--other-kit", choices=["ihp-sg13g2"],
+                        help="print the back end of --kit's sizes on this kit instead, from its gm/Id tables")
     options = parser.parse_args(arguments)
+
+    # imported here because backend imports this module, which may be running as __main__
+    from coqline.sizing import backend
+
     try:
+        if options.other_kit:
+            print(backend.report(coqline.kit(options.other_kit), coqline.kit(options.kit)))
+            return
         print(report(coqline.kit(options.kit), options.work))
-    except (coqline.KitError, RequestError, ModelError, gmid.TableError, sim.SimulationError) as error:
+    except (coqline.KitError, RequestError, ModelError, backend.BackendError, gmid.TableError,
+            sim.SimulationError) as error:
         parser.exit(2, f"python -m coqline.sizing.ctia: {error}\n")
 
 
