@@ -4,13 +4,13 @@ Charge amplifier (ctia)
 The ctia is the receiver channel's amplifier: a capacitive-feedback transimpedance amplifier after Section II-A of
 "A High-Sensitivity and Low-Walk Error LADAR Receiver for Military Application", followed by a C_H-R_H
 differentiator, a second amplifier A2 and a complex pole pair. The APD's current flows into IN and is integrated on
-C_F, so the preamplifier output PRE falls by Q/C_F. C_H and R_H differentiate PRE with tau_H = R_H C_H = 1 ns,
+C_F, so the preamplifier output PRE falls by Q/C_F. C_H and R_H differentiate PRE with tau_H = R_H C_H = 1.2 ns,
 which removes the slow tail of R_F C_F (250 ns) and sets the recovery. A2 compares SH with VB2 and, with the pole
-pair, gives a positive pulse on OUT whose peak is about 31 kOhm times a 5 ns input current at tt. This release
+pair, gives a positive pulse on OUT whose peak is about 28 kOhm times a 5 ns input current at tt. This release
 holds the schematic on sky130A. The layout and the ihp-sg13g2 version are not built yet (see
 ``signoff/pending``).
 
-``coqline.blocks.ctia(k, cp_pf=2.5, cf_ff=250, ratio=30, ch_pf=2, rh_ohm=500)`` returns the block, and
+``coqline.blocks.ctia(k, cp_pf=2.5, cf_ff=250, ratio=30, ch_pf=2, rh_ohm=600)`` returns the block, and
 ``.write(folder)`` writes ``ctia.spice`` from the jinja2 template ``coqline/blocks/ctia.spice.j2`` with the sizes
 of ``coqline.blocks.tia.default_sizes``. ``make KIT=sky130A ctia`` writes ``build/sky130A/ctia/ctia.spice``. A
 value that is not positive, a ratio (the low-gain group in C_F units) that is not a whole number of at least 1, or a feedback unit narrower
@@ -63,24 +63,36 @@ high gain a small switch holds the group's inner node at PRE, so it never floats
 
 C_H is 2 pF of MIM and R_H is the trim network ``rh_trim`` from SH to VB2. On sky130A VB2 is VSS, which is the
 quietest level there is and returns C_H's current with no impedance of its own (DR1), and the trim switches see
-the full supply at their gates. A2 is a PMOS pair (675 um each, L = 0.25 um, 0.6 mA) whose inputs sit at 0 V, with
-NMOS loads (120 um, L = 2 um) into node N1. The pole pair is a transimpedance stage from N1 to OUT: MO1 (100 um,
-L = 0.5 um, 0.2 mA) with 2 kOhm from OUT back to N1 and 3 pF at N1, which gives a second-order low-pass near
-126 MHz with a Q of 0.9 at tt. Every current is a mirror of IBIAS through gate lines filtered by 100 kOhm and
-2 pF.
+the full supply at their gates. A2 is a PMOS pair (675 um each, L = 0.25 um) whose inputs sit at 0 V, with NMOS
+loads (120 um, L = 2 um) into node N1. Its tail (MAT, 0.61 mA at tt) is mirrored 60:1 from the unit device of a
+constant-gm loop: MGA is diode-connected, MGB is four times as wide with 7 kOhm of res_xhigh_po in its source, and
+an NMOS mirror closes the loop, so the loop's gm goes as one over that resistor. The resistor is 1.41 um wide like
+RO, so gm_A2 times RO, and with it the transimpedance, holds over process. The tail's gate line is filtered by
+100 kOhm and 2 pF, because the loop's own noise otherwise reaches OUT. A three-device start-up pulls the loop's
+gate down until the loop's NMOS carry current.
+
+The pole pair is a push-pull transimpedance stage from N1 to OUT: MO1 (100 um, L = 0.5 um) pulls down, and MO2
+(190 um, L = 0.5 um, 0.3 mA from PB) pulls up with its gate AC-coupled from N1 by 2 pF and biased through 500 kOhm,
+so both push OUT the same way and the stage can carry RO's current as OUT rises. RO is 1.33 kOhm, and N1 carries 3 pF
+plus the trim's share (see below), OUT 0.7 pF. Every other current is a mirror of IBIAS through gate lines filtered
+by 100 kOhm and 2 pF.
 
 Trim of tau_H
 -------------
 
-R_H is a fixed section of 709 Ohm in parallel with four switched branches of 12.1, 5.9, 2.9 and 1.4 kOhm, each in
-series with an NMOS switch to VB2, so R_H runs from 709 Ohm at code 0 to 369 Ohm at code 15, 499 Ohm at code 7. The
-branch conductances are weighted for steps as even as one parallel network allows: the worst step is 5.8 % and
-the worst quantisation 2.85 %. The reach (x 0.76 to x 1.34 of nominal R_H with a code to spare at each end) covers
-the kit's process spread of R and C at 27 C. The fixed section keeps SH on a DC path whatever the code, and cutting
-it raises R_H beyond the trim's reach.
+R_H is a fixed section in parallel with four switched branches, each in series with an NMOS switch to VB2, so R_H
+runs from 850 Ohm at code 0 to 442 Ohm at code 15, 599 Ohm at code 7. The branch conductances are weighted for
+steps as even as one parallel network allows: the worst step is 5.8 % and the worst quantisation 2.8 %. The reach
+(x 0.74 to x 1.42 of nominal R_H) covers the kit's process spread of R and C at 27 C. The fixed section keeps SH on
+a DC path whatever the code, and cutting it raises R_H beyond the trim's reach.
+
+The pole pair follows the same code. Each TRIM bit held low hangs 0.2, 0.4, 0.8 or 1.6 pF of MIM from N1 on VDD
+through a PMOS switch (5 um fingers, 2 to 16 of them), and a bit held high leaves its capacitor on a 200 kOhm bleed
+to VDD, so no node floats. A faster code therefore speeds both R_H C_H and the pole pair, and the search ends inside
+the range at every CI corner, where R_H alone could not move the band edge far enough at ss_hot (design review C8).
 
 A part is trimmed at test at 27 C and 1.8 V by choosing the code whose IN-to-OUT -3 dB frequency is nearest
-117.8 MHz, the schematic's value at tt and code 7. Every ctia bench does the same before it measures: the shared
+123.2 MHz, the schematic's value at tt and code 7. Every ctia bench does the same before it measures: the shared
 script ``benches/ctia/trim_search`` reads the corner's temperature and supply, sets 27 C and 1.8 V, finds the code
 by successive approximation over the four bits, restores the corner and prints ``trim_code`` and ``trim_end``
 (1 where the search ends on code 0 or 15). ``-D hold=mid`` holds code 7 instead, for the untrimmed view below.
@@ -88,8 +100,8 @@ by successive approximation over the four bits, restores the corner and prints `
 Figures of the schematic
 ------------------------
 
-The figures below are from ``make KIT=sky130A ctia`` and ``signoff run signoff/ctia_sky130.toml`` (trimmed) and
-``signoff run signoff/ctia_sky130.toml -D hold=mid`` (code held at 7), on the schematic, with C_P = 2.5 pF.
+The figures below are from ``make KIT=sky130A ctia`` and ``signoff run signoff/ctia_sky130.toml`` (trimmed), on
+the schematic, with C_P = 2.5 pF. The untrimmed view (``-D hold=mid``) has not been run again on this back end.
 
 .. list-table::
    :header-rows: 1
@@ -99,70 +111,52 @@ The figures below are from ``make KIT=sky130A ctia`` and ``signoff run signoff/c
      - tt
      - ss_hot
      - ff_cold
-     - ss_hot, code 7
-     - ff_cold, code 7
    * - trim code found
      -
      - 7
-     - 15 (end)
-     - 1
-     - 7
-     - 7
+     - 12
+     - 2
    * - bandwidth (MHz)
      - at least 100
-     - 117.8
-     - 104.9
-     - 126.1
-     - 96.7
-     - 144.3
+     - 123.2
+     - 116.0
+     - 124.6
    * - input-referred noise (nA)
-     - at most 30
-     - 24.8
-     - 28.3
-     - 22.5
-     - 24.5
-     - 25.6
+     - at most 30 (27 for noise_bench_margin)
+     - 23.7
+     - 26.6
+     - 21.3
    * - transimpedance at OUT (kOhm)
      - 15 to 40
-     - 31.2
-     - 25.2
-     - 37.7
-     - 31.5
-     - 29.9
+     - 27.9
+     - 24.1
+     - 31.1
    * - charge collection (%)
      - at least 98
-     - 99.41
-     - 99.60
-     - 99.10
-     - 99.60
-     - 99.10
+     - 99.49
+     - 99.75
+     - 99.05
    * - supply current (mA)
      - at most 4
-     - 3.58
-     - 3.57
-     - 3.58
-     - 3.57
-     - 3.58
+     - 3.71
+     - 3.67
+     - 3.70
    * - high-gain peaking of \|f Z_pre\| (dB)
      - at most 2
-     - 1.01
-     - 1.21
-     - 0.63
-     - 0.94
-     - 0.85
+     - 1.04
+     - 1.14
+     - 0.72
    * - low-gain ringing of PRE (%)
      - at most 0.5
-     - 0.023
-     - 0.014
-     - 0.030
-     - 0.017
-     - 0.029
+     - 0.024
+     - 0.016
+     - 0.033
 
-Every row that these benches measure is met on the schematic at every CI corner once the part is trimmed. Held at
-code 7, the bandwidth misses at ss_hot (96.7 MHz), which is the process spread that the trim exists for. The trim
-ends on code 15 at ss_hot, because the pole pair is set by a kit resistor, MIM capacitors and MO1's
-transconductance, which move with the corner while the trim moves only R_H (design review C8). Over the 16 codes
-the band edge at tt moves from x 0.88 to x 1.06 of its value at code 7.
+Every row that these benches measure is met on the schematic at every CI corner, and the trim search ends inside
+its range at all three. The supply is read from a short transient after the operating point, because an operating
+point that ngspice takes from its transient fallback keeps the capacitors' currents of the transient's last step
+(design review C17). At ss, 85 C with low R and C, where A2's constant-gm tail peaks, the supply reads 3.87 mA (a
+run of the op deck at that crossing through ``coqline.sim``, not a signoff run).
 
 Pulse figures
 -------------
@@ -183,39 +177,35 @@ switching HG without a reset. The figures are from ``signoff run signoff/ctia_sk
      - ff_cold
    * - gain ratio
      - 27 to 33
-     - 30.0
-     - 28.6
-     - 29.9
+     - 30.6
+     - 29.0
+     - 30.5
    * - linear range, high gain (uA)
      - at least 10
-     - 2.5
-     - 2.5
-     - 1.25
+     - 10.9
+     - 11.9
+     - 8.4
    * - linear range, low gain (uA)
      - at least 300
-     - 77.5
-     - 77.5
-     - 77.5
+     - 155
+     - 338
+     - under 300
    * - recovery at the largest linear input (ns)
      - at most 20
-     - 9.7
-     - 11.2
-     - 7.8
+     - 9.5
+     - 10.5
+     - 8.2
    * - supply rejection at 10 MHz (dB), stretch
      - at least 30
-     - -8.7
-     - -6.9
-     - -10.6
+     - -7.6
+     - -6.0
+     - -9.0
 
-Both linear ranges miss. PRE and SH stay linear to 10 uA in high gain, but OUT compresses: the pole-pair stage's
-pull-up must carry RO's current as OUT rises, so MO1's current and the stage's loop gain fall, and the
-weak-inversion A2 pair adds about 2 %. In low gain A1's 0.3 mA output sink slews before 300 uA. The current that the
-back end must deliver at the largest inputs is A2's own, about 0.2 mA, and the remedies studied so far (class-AB
-stages in A1 and in the pole pair, more A2 current) held both ranges only by missing the noise row at ss_hot, the
-supply or the low-gain phase margin (design review C11 and C14). Both rows are therefore listed as out of reach
-with the best figures above. The supply rejection is poor because the input
-PMOS's source is VDD while its gate follows IN (C13). The 20 fixed-seed mismatch samples of the
-gain ratio at tt read 29.73 to 30.27.
+The high-gain range is met at tt and ss_hot. At ff_cold 10 uA lies about 6 % under the line, because A2's pair is
+deepest in weak inversion at -40 C and the transimpedance is highest there, and more A2 current would break the
+supply at ss, 85 C with low R and C. This was the third recorded attempt (design review C11), so the row is listed
+as out of reach with these figures. In low gain A1's 0.3 mA class-A sink slews before 300 uA. The supply rejection
+is poor because the input PMOS's source is VDD while its gate follows IN (C13).
 
 ``python doc/plots/ctia_pulse.py`` writes ``doc/plots/ctia_pulse.svg``: OUT at tt and code 7 for a 5 ns pulse of
 10 uA in high gain and of 300 uA in low gain, the two ranges that the rows ask for, so both show their compression.
@@ -238,45 +228,39 @@ tempco (-2.47e-3 /K) and the body's thermal noise. The figures below are from th
      - noise (nA), part and bench view
      - bandwidth (MHz)
      - transimpedance (kOhm)
-     - largest noise terms (nA)
    * - tt
      - 7
-     - 25.1, 23.6
-     - 112.1
-     - 30.7
-     - input pair 15.8, A2 loads 9.2, pole pair 9.0, shaper resistor 6.7
+     - 25.0, 23.6
+     - 118.5
+     - 27.1
    * - ss_hot
      - 13
-     - 31.1, 26.1
-     - 105.9
-     - 19.5
-     - input pair 17.0, pole pair 14.6, A2 loads 13.2, A2 pair 9.3
+     - 32.1, 27.0
+     - 121.4
+     - 17.8
    * - ff_cold
      - 1
-     - 20.8, 21.7
-     - 111.8
-     - 49.3
-     - input pair 14.1, second stage 6.8, A2 loads 6.0
+     - 19.8, 20.9
+     - 103.1
+     - 40.6
    * - ss, 85 C, low R and C
      - 1
-     - 31.5, 27.0
+     - 29.1, 25.0
      - 125.5
-     - 18.6
-     - input pair 20.1, pole pair 13.6, A2 loads 10.5
+     - 20.3
    * - ff, -40 C, high R and C
      - 13
-     - 19.5, 20.3
-     - 102.2
-     - 55.0
-     - input pair 12.0, A2 loads 7.1, shaper resistor 6.2
+     - 21.3, 22.8
+     - 112.4
+     - 36.6
 
-The model holds its wanted margins (at most 27 nA, at least 110 MHz) at tt only on noise and bandwidth, and it
-misses them at ss_hot and at the two crossings. At the hot points the noise is held up by the input pair and by
-A2 with the pole pair, whose gain falls as RO cools down its tempco and the devices slow. The fast points read
-above 40 kOhm because the hand tempco raises RO and R_H at -40 C. At tt the model's bench view reads 23.6 nA against the
-noise bench's 24.8 nA and 112.1 MHz against the ac bench's 117.8 MHz, and ``tests/test_sizing.py`` holds each of
-its noise terms within 25 % of its devices' .noise contributions. The supply current is 3.56 mA in the model and 3.58 mA in the
-operating point at ff_cold, against 3.6 mA wanted and 4 mA allowed.
+The part view misses 30 nA at ss_hot, where the largest terms are the input pair (19.7 nA, thermal) and A2's
+loads (13.2 nA), and it reads 40.6 kOhm and 103.1 MHz at ff_cold, where the body tempco raises R_H by 16 % at
+-40 C. The model's codes are chosen on its own passives and differ by one from the benches' at ss_hot and ff_cold.
+At tt its bench view reads 23.6 nA against the noise bench's 23.7 nA and 118.5 MHz against the ac bench's
+123.2 MHz. ``--other-kit ihp-sg13g2`` prints the same back end on ihp-sg13g2's tables (design review R5-5): 13.5,
+18.2 and 10.0 nA at tt, ss_hot and ff_cold, 35.0 nA with the plan's core figure at ss_hot, and 4.03 mA with its
+core, so the form does not fit that kit as it is.
 
 Power-up
 --------

@@ -181,3 +181,98 @@ def test_trim_switches_within_their_share_in_the_ctias_network(k, tmp_path):
     shares = [figures[f"share_{bit}"] for bit in range(trim.BITS)]
     assert all(share <= trim.LIMIT for share in shares), (
         f"{corner}: switch shares " + ", ".join(f"{100 * share:.2f} %" for share in shares))
+
+
+# gm x RO of A2 relative to 27 C as designed: the constant-gm loop holds it against RO, and the pair's moderate
+# inversion leaves it 12.5 % low at -40 C and 7 % high at 85 C (tt devices, nominal supply)
+DESIGNED_GM_RO = {-40: 0.875, 27: 1.0, 85: 1.07}
+GM_RO_TOLERANCE = 0.04
+
+
+def gm_ro_within_design(readings):
+    """readings is {temperature: gm x RO}; each must sit within the tolerance of its designed share of 27 C's."""
+    if set(readings) != set(DESIGNED_GM_RO) or any(not value > 0 for value in readings.values()):
+        raise ValueError(f"gm x RO needs a positive reading at each of {sorted(DESIGNED_GM_RO)} C, not {readings!r}")
+    return all(abs(readings[temp] / readings[27] - share) <= GM_RO_TOLERANCE for temp, share in DESIGNED_GM_RO.items())
+
+
+@pytest.fixture(scope="module")
+def a2_bias(k, block, netlist, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("a2_bias")
+    nominal = held(folder, block.trim.record["nominal"])
+    models = passives.read(k, "tt")
+
+    def run(temp):
+        figures = sim.run(k, CASES / "ctia_a2_bias.sp", [netlist, nominal], folder / str(temp),
+                          corner=sim.Corner("tt", "typ", "typ", temp, k.vdd), replace=ROOTED,
+                          wanted=["a2_gm_ms", "a2_tail_ua", "loop_ua"])
+        resistor = block.sizes["buffer_feedback"]
+        figures["gm_ro"] = figures["a2_gm_ms"] * 1e-3 * resistor.segments * models.resistance(
+            resistor.w, resistor.l, temp) / resistor.m
+        return figures
+
+    temps = sorted(DESIGNED_GM_RO)
+    return dict(zip(temps, parallel(run, temps)))
+
+
+def test_a2_gm_against_ro_holds_over_temperature(a2_bias):
+    readings = {temp: figures["gm_ro"] for temp, figures in a2_bias.items()}
+    report = ", ".join(f"{temp} C: gm x RO {figures['gm_ro']:.2f} ({figures['a2_tail_ua']:.0f} uA in the tail, "
+                       f"{figures['loop_ua']:.2f} uA in the loop)" for temp, figures in a2_bias.items())
+    assert gm_ro_within_design(readings), report
+
+
+def test_a2_gm_against_ro_with_the_temperatures_swapped_fails(a2_bias):
+    readings = {temp: figures["gm_ro"] for temp, figures in a2_bias.items()}
+    readings[-40], readings[85] = readings[85], readings[-40]
+    assert not gm_ro_within_design(readings)
+
+
+@pytest.mark.parametrize("readings", [{27: 5.0, 85: 5.3}, {-40: 4.4, 27: 0.0, 85: 5.3}, {-40: "x", 27: 5.0, 85: 5.3}])
+def test_a2_gm_against_ro_refuses_a_missing_or_garbled_reading(readings):
+    with pytest.raises((ValueError, TypeError)):
+        gm_ro_within_design(readings)
+
+
+def test_a2_gm_against_ro_just_past_the_tolerance_fails():
+    low = DESIGNED_GM_RO[-40] - GM_RO_TOLERANCE - 0.001
+    assert not gm_ro_within_design({-40: low, 27: 1.0, 85: DESIGNED_GM_RO[85]})
+    assert gm_ro_within_design({-40: low + 0.002, 27: 1.0, 85: DESIGNED_GM_RO[85]})
+
+
+SEARCHED = [ROOT / "benches/ctia/trim_sky130.spice", ROOT / "benches/ctia/trim_hold_none.spice"]
+
+
+@pytest.fixture(scope="module")
+def searched(k, netlist, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("searched")
+
+    def run(corner):
+        return sim.run(k, ROOT / "benches/ctia/ac.sp", [netlist, *SEARCHED], folder / corner, corner=corner,
+                       replace=ROOTED, wanted=["trim_code", "trim_end", "bw_mhz"])
+
+    corners = ("tt", "ss_hot", "ff_cold")
+    return dict(zip(corners, parallel(run, corners)))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_trim_search_ends_inside_the_range(searched, corner):
+    figures = searched[corner]
+    assert figures["trim_end"] == 0, f"{corner}: the search ended on code {figures['trim_code']:.0f}"
+
+
+def test_trim_search_for_a_target_beyond_the_range_ends_on_it(k, netlist, tmp_path):
+    figures = sim.run(k, ROOT / "benches/ctia/ac.sp", [netlist, *SEARCHED], tmp_path, replace={
+        **ROOTED, "trim_search\n": "trim_search 400e6\n"}, wanted=["trim_code", "trim_end"])
+    assert (figures["trim_code"], figures["trim_end"]) == (15, 1)
+
+
+# a listed miss (design review C11, third study): at ff_cold the pair's weak inversion at -40 C and the highest
+# transimpedance leave 10 uA about 6 % under the line
+@pytest.mark.xfail(strict=True, reason="10 uA reads about 6 % under the line through 100 nA at ff_cold")
+def test_push_pull_stage_carries_10_ua_at_ff_cold(k, netlist, tmp_path):
+    figures = sim.run(k, CASES / "ctia_push_pull.sp", [netlist, *SEARCHED], tmp_path, corner="ff_cold",
+                      replace=ROOTED, wanted=["error_pct", "swing_v", "trim_code"])
+    assert abs(figures["error_pct"]) <= 5, (
+        f"10 uA reads {figures['error_pct']:+.2f} % from the line through 100 nA, {figures['swing_v']:.3f} V at OUT, "
+        f"code {figures['trim_code']:.0f}")

@@ -27,6 +27,7 @@ GROUPS = {
     "a2 loads": ("xmal1", "xmal2"),
     "second stage": ("xmn2", "xmp2", "xrz"),
     "third stage": ("xmp3", "xmn3"),
+    "a2 tail": ("xmat",),
     "pole pair": ("xmo1", "xmo2", "xro"),
 }
 
@@ -164,6 +165,14 @@ def branches_at_ff_cold(k, netlist, tmp_path_factory):
                    wanted=["idd"] + [label.replace(" ", "_") for label, _ in ctia.BRANCHES])
 
 
+@pytest.fixture(scope="module")
+def predicted_at_ff_cold(k, operating):
+    """The model's branches at ff_cold, its gm loop carried there from tt by the loop's T/R law."""
+    block = blocks.ctia(k)
+    loop = ctia.loop_current(k, block, "ff_cold", abs(operating["mga_id"]))
+    return ctia.branches(block.sizes, loop, k, "ff_cold")
+
+
 # a listed miss (design review C6): the servo's tail runs in triode at 0.07 to 0.1 V, so its current is not the
 # mirror's ratio
 SERVO_MISS = pytest.mark.xfail(strict=True, reason="the servo tail is in triode and carries about 47 % less")
@@ -171,11 +180,18 @@ SERVO_MISS = pytest.mark.xfail(strict=True, reason="the servo tail is in triode 
 
 @pytest.mark.parametrize("label", [pytest.param(label, marks=SERVO_MISS) if label == "servo" else label
                                    for label, _ in ctia.BRANCHES])
-def test_supply_branch_against_the_operating_point_at_ff_cold(k, branches_at_ff_cold, label):
-    predicted = ctia.branches(blocks.ctia(k).sizes)[label]
-    assert predicted == pytest.approx(branches_at_ff_cold[label.replace(" ", "_")], rel=BRANCH)
+def test_supply_branch_against_the_operating_point_at_ff_cold(predicted_at_ff_cold, branches_at_ff_cold, label):
+    assert predicted_at_ff_cold[label] == pytest.approx(branches_at_ff_cold[label.replace(" ", "_")], rel=BRANCH)
 
 
-def test_supply_against_the_operating_point_at_ff_cold(k, branches_at_ff_cold):
-    total = sum(ctia.branches(blocks.ctia(k).sizes).values())
-    assert total == pytest.approx(branches_at_ff_cold["idd"], rel=SUPPLY)
+def test_supply_against_the_operating_point_at_ff_cold(predicted_at_ff_cold, branches_at_ff_cold):
+    assert sum(predicted_at_ff_cold.values()) == pytest.approx(branches_at_ff_cold["idd"], rel=SUPPLY)
+
+
+def test_loop_law_orders_the_corners(k, operating):
+    """The loop's current goes as T/R: more at 85 C with low R than at tt, less at -40 C with high R."""
+    block = blocks.ctia(k)
+    reference = abs(operating["mga_id"])
+    hot = ctia.loop_current(k, block, sim.Corner("ss", "low", "low", 85, 1.62), reference)
+    cold = ctia.loop_current(k, block, sim.Corner("ff", "high", "high", -40, 1.98), reference)
+    assert cold < reference < hot

@@ -49,6 +49,10 @@ print recovery_ns
 * low gain: the line through the peak at 3 uA, the search from 0.4 V on 7.75 pF for 5 ns, 620 uA
 * HG is altered without a reset, which here loses the operating point at ff_cold
 alter vhg dc = 0
+
+* source stepping can land this operating point on a false state with R_F's body far outside its range (design
+* review C12 and C19), so it goes straight to the transient operating point
+optran 0 0 0 10n 100u 0
 set pulse_low = 1
 set pulse_reference = 3e-6
 set pulse_start = 620e-6

@@ -17,6 +17,10 @@ optran 0 0 1 10n 100u 0
 set sourcepath = ( $sourcepath $ROOT/benches/ctia )
 set trim_settle
 trim_search
+
+* source stepping can land the operating point on a false state with R_F's body far outside its range (design
+* review C12 and C19), so the operating points of both measured transients come from the transient alone
+optran 0 0 0 10n 100u 0
 tran 25p 60n
 meas tran high_base find v(out) at=1.9n
 meas tran high_top max v(out) from=2n to=30n

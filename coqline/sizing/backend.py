@@ -25,7 +25,6 @@ DEVICES = (
     ("MA1", "a2_pair", "D1", "SH", "TA"),
     ("MA2", "a2_pair", "N1", "VSS", "TA"),
     ("MAT", "a2_tail", "TA", "GT", "VDD"),
-    ("MAF", "a2_fixed", "TA", "PB", "VDD"),
     ("MAL1", "a2_load", "D1", "D1", "VSS"),
     ("MAL2", "a2_load", "N1", "D1", "VSS"),
     ("MO1", "buffer_n", "OUT", "N1", "VSS"),
@@ -41,7 +40,7 @@ PASSIVES = (
 TERMS = (
     ("a2 pair", ("MA1", "MA2")),
     ("a2 loads", ("MAL1", "MAL2")),
-    ("a2 tail", ("MAT", "MAF")),
+    ("a2 tail", ("MAT",)),
     ("pole pair", ("MO1", "MO2", "RO", "RO3")),
 )
 MACRO = re.compile(r"\{\{ (?:mos|cap|res)\('(\w+)', ((?:'\w+', )+)s\.(\w+)\) \}\}")
@@ -109,15 +108,15 @@ def currents(overrides=None):
 
 def device_amps(amps):
     half = amps["a2"] / 2
-    found = {"MA1": half, "MA2": half, "MAL1": half, "MAL2": half, "MAT": amps["a2"] * amps["a2_share"],
-             "MAF": amps["a2"] * (1 - amps["a2_share"]), "MO1": amps["buffer"], "MO2": amps["buffer"]}
+    found = {"MA1": half, "MA2": half, "MAL1": half, "MAL2": half, "MAT": amps["a2"], "MO1": amps["buffer"],
+             "MO2": amps["buffer"]}
     return {name: value for name, value in found.items() if value > 0}
 
 
 def supply(amps, nominal, sizes):
     """The back end's branches from VDD: A2's tail, the pole-pair stage, and the gm loop's two branches, each at
     the unit current that the sizes' tail mirrors."""
-    unit = nominal["a2"] * nominal["a2_share"] / ratio(sizes["a2_tail"], sizes["gm_unit"])
+    unit = nominal["a2"] / ratio(sizes["a2_tail"], sizes["gm_unit"])
     return {"a2 tail": amps["a2"], "pole-pair stage": amps["buffer"], "gm bias": 2 * unit}
 
 
@@ -142,7 +141,7 @@ def _column(kit_name, kind, column):
 def _drains(supply_volts, pair, load, output):
     """|V_DS| of each device from the V_GS of the pair, the load and the output NMOS, with SH and VB2 at VSS and OUT
     at N1's level, since RO carries no DC current."""
-    return {"MA1": pair - load, "MA2": pair - output, "MAT": supply_volts - pair, "MAF": supply_volts - pair,
+    return {"MA1": pair - load, "MA2": pair - output, "MAT": supply_volts - pair,
             "MAL1": load, "MAL2": output, "MO1": output, "MO2": supply_volts - output}
 
 
@@ -390,7 +389,7 @@ def report(k, source=None, overrides=None):
     corners = list(results)
     feedback_farads, feedback_ohms, shaper_farads, shaper_ohms = front
     lines = [f"{KIT} back end in the form and at the currents of the {SOURCE} sizes: A2 {amps['a2'] * 1e3:.3f} mA "
-             f"({100 * amps['a2_share']:.0f} % from the gm loop), pole-pair stage {amps['buffer'] * 1e3:.3f} mA",
+             f"from the gm loop, pole-pair stage {amps['buffer'] * 1e3:.3f} mA",
              f"RO {sizes['buffer_feedback'].ohms / 1e3:.3g} kOhm, RO3 {sizes['push_bias'].ohms / 1e3:.3g} kOhm, "
              f"CO1 {sizes['pole_cap'].farads * 1e12:.3g} pF, CO2 {sizes['output_cap'].farads * 1e12:.3g} pF and "
              f"CO3 {sizes['push_cap'].farads * 1e12:.3g} pF as the sky130A sizes give them, ideal in place of rhigh "

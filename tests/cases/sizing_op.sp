@@ -15,7 +15,6 @@ xdut in out hg trim3 trim2 trim1 trim0 ibias vdd 0 ctia
 .control
 optran 0 0 1 10n 100u 0
 op
-let idd = -i(vdd)
 let reference = abs(@m.xdut.xmb0.msky130_fd_pr__nfet_01v8[id])
 let reference_mirror = abs(@m.xdut.xmpd.msky130_fd_pr__pfet_01v8[id])
 let cascode_bias = abs(@m.xdut.xmcs.msky130_fd_pr__pfet_01v8[id])
@@ -28,7 +27,14 @@ let a2_pair = abs(@m.xdut.xmat.msky130_fd_pr__pfet_01v8[id])
 let pole_pair = abs(@m.xdut.xmo2.msky130_fd_pr__pfet_01v8[id])
 let a2_bias = abs(@m.xdut.xmga.msky130_fd_pr__pfet_01v8[id])
 let a2_bias_resistor = abs(@m.xdut.xmgb.msky130_fd_pr__pfet_01v8[id])
-print idd reference reference_mirror cascode_bias servo replica input_pair second_stage output_stage a2_pair pole_pair
+print reference reference_mirror cascode_bias servo replica input_pair second_stage output_stage a2_pair pole_pair
 print a2_bias a2_bias_resistor
+
+* the supply from a short transient, because the branch currents of an operating point taken from ngspice's
+* transient fallback still hold the capacitors' currents of its last step
+tran 100p 5n
+meas tran idd_average avg i(vdd) from=1n to=5n
+let idd = -idd_average
+print idd
 .endc
 .end

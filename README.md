@@ -54,7 +54,7 @@ edited. When `signoff run` reports that the lock changed, they are copied again 
 | `coqline/kits/` | one TOML file per kit: layers, design rules (each with the rule name that the decks print), devices, supply |
 | `coqline/prim/` | the primitives: transistor rows (`row.py`), rings, the capacitor array, the resistor and the shield |
 | `coqline/blocks/` | the ctia (`tia.py` and its template `ctia.spice.j2`) and its tau_H trim network (`trim.py`) |
-| `coqline/sizing/` | `passives.py` reads res_xhigh_po and cap_mim_m3_1 at any corner; `gmid.py` holds the gm/Id and capacitance tables of both kits' core transistors (`make KIT=... gmid` writes `tables/`); `ctia.py` is the ctia's sizing model (`python -m coqline.sizing.ctia --kit sky130A`) |
+| `coqline/sizing/` | `passives.py` reads res_xhigh_po and cap_mim_m3_1 at any corner; `gmid.py` holds the gm/Id and capacitance tables of both kits' core transistors (`make KIT=... gmid` writes `tables/`); `ctia.py` is the ctia's sizing model (`python -m coqline.sizing.ctia --kit sky130A`, with `--other-kit ihp-sg13g2` for its back end on that kit's tables from `backend.py`) |
 | `coqline/check/` | the guard-ring check, which reads the rings that a cell's record says were drawn, and `klayout_lvs.py`, which writes the netlists for ihp-sg13g2's KLayout LVS deck and reads its results |
 | `benches/` | ngspice decks for each block, with a title line, fed from `{vdd}`, printing `name = value`; `benches/ctia/trim_*` are the ctia's shared trim search scripts |
 | `signoff/` | a configuration per design and kit, the locked limits and the pending list |
