@@ -366,8 +366,8 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
    * - C10
      - The gain ratio reads 30.0 at tt against 31 from the kit model's capacitor sums, 3.7 % under, of which about 1 % is R_F's droop in high gain during the 5 ns pulse.
      - minor
-     - None: the row's window is 27 to 33 and every CI corner reads 28.6 to 30.0.
-     - tests/test_ratio.py, where the comparison with the capacitor sums is kept as a listed miss (strict xfail), and the swapped-mode reciprocal that passes.
+     - None needed now: on the back end of "Back end on sky130A" the ratio reads 30.6 at tt, 1.3 % under the capacitor sums, and every CI corner reads 29.0 to 30.6.
+     - tests/test_ratio.py, where the comparison with the capacitor sums, a listed miss on the first back end, now passes, and the swapped-mode reciprocal.
    * - C11
      - The linear ranges read 2.5 uA in high gain and 77.5 uA in low gain against 10 and 300 uA. In high gain PRE and SH stay linear and OUT compresses: the pole-pair stage's pull-up must carry RO's current as OUT rises, so MO1's current and the stage's loop gain fall (28 % at 10 uA), and the weak-inversion A2 pair adds about 2 % (1.6 % at tt and 2.5 % at ff_cold for 40 mV in a DC sweep of the pair). In low gain A1's class-A output sink of 0.3 mA slews first: PRE must sink 300 uA through C_F and 77 uA into C_H, and reads 18 % high at 300 uA.
      - serious

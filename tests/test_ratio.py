@@ -30,9 +30,8 @@ def test_swapped_modes_give_the_reciprocal(k, netlist, tmp_path):
     assert 27 < straight < 33
 
 
-# a listed miss (design review C10): the bench reads 29.9 at tt, 3.7 % under the capacitor sums, of which about 1 %
-# is R_F's droop in high gain during the pulse
-@pytest.mark.xfail(strict=True, reason="the bench reads about 3.7 % under the kit model's capacitor sums")
+# design review C10: the first back end read 3.7 % under the capacitor sums; this one reads 30.6 at tt, 1.3 % under,
+# about 1 % of it R_F's droop in high gain during the pulse
 def test_ratio_against_the_capacitor_sums(k, netlist, tmp_path):
     block = blocks.ctia(k)
     models = passives.read(k, "tt")
