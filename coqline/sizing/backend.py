@@ -11,7 +11,7 @@ import numpy as np
 import coqline
 from coqline import sim
 from coqline.blocks import tia
-from coqline.sizing import gmid, passives
+from coqline.sizing import ctia, gmid, passives
 from coqline.sizing.ctia import (AC_GRID, BOLTZMANN, LOAD, MARGIN, NOISE_GRID, PULSE, ROOT, SAMPLES, STEP,
                                  ModelError, Network, _from_table, _table, integrate, ratio, upper_3db, waveform)
 
@@ -19,24 +19,10 @@ KIT = "ihp-sg13g2"
 SOURCE = "sky130A"
 NODES = ("SH", "TA", "D1", "N1", "OUT", "PO")
 
-# device, size, drain, gate, source as the template connects them; VB2 is VSS, and GT and PB are filtered bias
-# lines, so AC ground
-DEVICES = (
-    ("MA1", "a2_pair", "D1", "SH", "TA"),
-    ("MA2", "a2_pair", "N1", "VSS", "TA"),
-    ("MAT", "a2_tail", "TA", "GT", "VDD"),
-    ("MAL1", "a2_load", "D1", "D1", "VSS"),
-    ("MAL2", "a2_load", "N1", "D1", "VSS"),
-    ("MO1", "buffer_n", "OUT", "N1", "VSS"),
-    ("MO2", "buffer_p", "OUT", "PO", "VDD"),
-)
-PASSIVES = (
-    ("RO", "buffer_feedback", "OUT", "N1"),
-    ("RO3", "push_bias", "PB", "PO"),
-    ("CO1", "pole_cap", "N1", "VSS"),
-    ("CO2", "output_cap", "OUT", "VSS"),
-    ("CO3", "push_cap", "N1", "PO"),
-)
+# the back end's devices and passives as the sky130A model connects them; VB2 is VSS, and GT and PB are filtered
+# bias lines, so AC ground
+DEVICES = tuple(row for row in ctia.DEVICES if row[0] in ("MA1", "MA2", "MAT", "MAL1", "MAL2", "MO1", "MO2"))
+PASSIVES = tuple(row for row in ctia.PASSIVES if row[0] in ("RO", "RO3", "CO1", "CO2", "CO3"))
 TERMS = (
     ("a2 pair", ("MA1", "MA2")),
     ("a2 loads", ("MAL1", "MAL2")),
