@@ -468,3 +468,13 @@ The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to 
      - serious
      - The ratio bench takes the operating points of both measured transients from the transient alone (optran 0 0 0), and the pulse bench that of its low-gain search. Run on the two samples' decks, this gives 30.50 and 30.58. It costs a 100 us transient in 10 ns steps for each, a few minutes of CPU per ratio sample.
      - The gain_ratio_mismatch row.
+   * - C20
+     - With every device's junctions written into the schematic (R5-3), the low-gain loop's phase margin by Tian's method fell to 37.0 degrees at code 0 and 39.4 degrees at code 15 (crossover near 800 MHz), against 45 (tests/test_ctia.py). The high-gain loop and the stability rows still hold (1.14 dB, 0.033 %).
+     - serious
+     - None yet. A1's compensation (3 pF with 250 Ohm) must be redone for the junctions, together with the class-AB output stage that the low-gain range needs.
+     - tests/test_ctia.py's loop-gain test in low gain, a listed miss (strict xfail).
+   * - C21
+     - VB2 reaches OUT as more than common mode at 200 MHz: OUT's response to SH and VB2T together is -22.1 dB of its response to SH alone, against -26 dB (DR1). A2's tail, 1.2 mm at L = 0.25 um to match the loop's unit, has less output impedance there than the old tail at L = 1 um. On sky130A VB2 is VSS, so no bench sees it.
+     - minor
+     - None yet. A longer tail and loop unit, or a cascode on the tail, is the fix to try.
+     - tests/test_ctia.py's common-mode test, a listed miss (strict xfail).

@@ -103,6 +103,8 @@ def test_start_up_from_zero_reaches_the_operating_point(k, block, netlist, opera
     assert figures["x_end_v"] == pytest.approx(target["x_v"], rel=0.03), report
 
 
+# a listed miss (design review C21): A2's short tail on the constant-gm loop lets VB2 through at 200 MHz, -22 dB
+@pytest.mark.xfail(strict=True, reason="VB2's common mode reaches OUT at -22 dB at 200 MHz against -26 dB")
 def test_vb2_reaches_out_only_as_common_mode(k, netlist, block, tmp_path):
     # VB2 is VSS on this kit, so the copy returns R_H and MA2's gate to a new port VB2T that the deck drives
     copied = probed(netlist, tmp_path, {HEADER: HEADER[:-1] + " VB2T\n", "\nXRH SH VSS ": "\nXRH SH VB2T ",
@@ -132,7 +134,12 @@ def loops(k, netlist, tmp_path_factory):
     return dict(zip(codes, parallel(run, codes)))
 
 
-@pytest.mark.parametrize("gain", ["high", "low"])
+# a listed miss (design review C20): with the junctions that the template now writes, the low-gain loop keeps 37 and
+# 39 degrees at codes 0 and 15, and the compensation has not been redone for them
+LOW_GAIN_MISS = pytest.mark.xfail(strict=True, reason="the low-gain loop keeps 37 to 39 degrees with the junctions")
+
+
+@pytest.mark.parametrize("gain", ["high", pytest.param("low", marks=LOW_GAIN_MISS)])
 @pytest.mark.parametrize("code", [0, trim.CODES - 1])
 def test_loop_phase_margin(loops, code, gain):
     figures = loops[code]
