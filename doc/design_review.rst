@@ -91,7 +91,7 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - A low-gain row on the peaking of \|f Z_pre\| reads 9 to 16 dB for any compensation from 2 to 200 pF, because the 7.75 pF of C_F passes the input current to the loaded output above about 70 MHz. A tenfold switched Miller capacitor made the low-gain loop slew (52 ns recovery against 5 ns).
      - serious
      - The low-gain loop is judged on a pulse response instead (PRE's ringing, DR18), and the switched Miller capacitor is only a fallback.
-     - The stability_low_gain row, PRE's ringing after a 100 uA pulse in low gain, reads at most 0.030 % on the schematic, and the loop-gain test reads 46 to 49 degrees in low gain. No switched Miller capacitor is used. The gain_ratio row reads 28.6 to 30.0.
+     - The stability_low_gain row, PRE's ringing after a 100 uA pulse in low gain, reads at most 0.030 % on the schematic, and the loop-gain test read 46 to 49 degrees in low gain on the first back end, 37 to 39 degrees once the template wrote the junctions (finding C20). No switched Miller capacitor is used. The gain_ratio row reads 28.6 to 30.0.
    * - DR17
      - In low gain at ss_hot with a plain Miller capacitor and stage 2 at 0.3 mA, 200 uA makes the first stage slew. C_c pulls stage 2 from 0.77 V to 0.41 V, the output stage turns off and PRE rises by 0.41 V, yet OUT still recovers in 7.8 ns.
      - serious
@@ -101,7 +101,7 @@ The table below holds the findings of the plan's design review (DR1 to DR21 in "
      - With C_c = 0.55 pF low gain rings at 1.44 GHz on PRE with a 9 ns decay, while OUT still recovers in 5 ns because the pole pair removes the ringing. A row on OUT passes a loop near oscillation.
      - serious
      - The low-gain row is PRE's peak-to-peak from 8 to 10 ns after a 100 uA pulse, at most 0.5 % of PRE's step, and the sizing tests read the phase margin from a loop-gain analysis.
-     - The stability_low_gain row (at most 0.03 % on the schematic) and tests/test_ctia.py's loop gain by Tian's method in both modes at codes 0 and 15: 72 to 76 degrees in high gain and 46 to 49 degrees in low gain (finding C3).
+     - The stability_low_gain row (at most 0.03 % on the schematic) and tests/test_ctia.py's loop gain by Tian's method in both modes at codes 0 and 15: 72 to 76 degrees in high gain and 46 to 49 degrees in low gain on the first back end, 37 to 39 degrees in low gain once the template wrote the junctions (finding C20).
    * - DR19
      - Slow devices at 85 C and 1.62 V with low R and C gave 3.55 dB of high-gain peaking and 34 nA, while both CI corners passed because their passives move with the devices.
      - serious
@@ -331,7 +331,7 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
    * - C3
      - With 2 pF and 350 Ohm the low-gain loop had 18 to 21 degrees of phase margin at 1.4 GHz, while the ringing row read below 0.1 % because the ringing died before its window; at the settled operating point PRE rang by 1.6 % at ss_hot.
      - serious
-     - 3 pF with 250 Ohm: 46 to 49 degrees at 830 MHz, at the cost of some high-gain speed, bought back by A2.
+     - 3 pF with 250 Ohm: 46 to 49 degrees at 830 MHz on the first back end, at the cost of some high-gain speed, bought back by A2; 37 to 39 degrees with the junctions (finding C20).
      - The loop-gain test in low gain at codes 0 and 15; the stability_low_gain row.
    * - C4
      - ngspice's gmin and source stepping fail on this circuit, and its transient fallback can stop before the bias servo settles: 5.4 mA in the pair at ff, 85 C, and a drifting baseline that read zt as 29.0 kOhm instead of 27.7 at tt and hid the ringing of C3.
