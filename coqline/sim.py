@@ -185,8 +185,9 @@ def run(k, deck, netlists, folder, corner="tt", replace=None, wanted=()):
     (folder / "run.sp").write_text(f"{title}\n{models}{cells}{body}\n.end\n")
     (folder / ".spiceinit").write_text(init)
     env = dict(os.environ, PDK=k.name)
+    # no limit in seconds: ngspice's own iteration and step counts end a run that can't converge
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600, env=env)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=env)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     log = done.stdout + done.stderr

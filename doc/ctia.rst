@@ -61,7 +61,8 @@ below the C_H-R_H corner (design review C2). The class-A output stage (MP3 with 
 the feedback network. C_F is one 250 fF MIM unit, and the low-gain group is 30 more behind an NMOS switch at IN. In
 high gain a small switch holds the group's inner node at PRE, so it never floats. R_F is 1 MOhm of res_xhigh_po.
 
-C_H is 2 pF of MIM and R_H is the trim network ``rh_trim`` from SH to VB2. On sky130A VB2 is VSS, which is the
+C_H is 2 pF of MIM and R_H is the trim network ``rh_trim`` from SH to VB2, 633 Ohm at code 7 with an NMOS in
+its fixed section that cancels most of the resistor's tempco (see Trim of tau_H). On sky130A VB2 is VSS, which is the
 quietest level there is and returns C_H's current with no impedance of its own (DR1), and the trim switches see
 the full supply at their gates. A2 is a PMOS pair (675 um each, L = 0.25 um) whose inputs sit at 0 V, with NMOS
 loads (120 um, L = 2 um) into node N1. Its tail (MAT, 0.61 mA at tt) is mirrored 60:1 from the unit device of a
@@ -81,10 +82,22 @@ Trim of tau_H
 -------------
 
 R_H is a fixed section in parallel with four switched branches, each in series with an NMOS switch to VB2, so R_H
-runs from 850 Ohm at code 0 to 442 Ohm at code 15, 599 Ohm at code 7. The branch conductances are weighted for
-steps as even as one parallel network allows: the worst step is 5.8 % and the worst quantisation 2.8 %. The reach
-(x 0.74 to x 1.42 of nominal R_H) covers the kit's process spread of R and C at 27 C. The fixed section keeps SH on
-a DC path whatever the code, and cutting it raises R_H beyond the trim's reach.
+runs from 925 Ohm at code 0 to 459 Ohm at code 15, 633 Ohm at code 7 (tau_H 1.27 ns with C_H's 2.0 pF). The branch
+conductances are weighted for steps as even as one parallel network allows: the worst step is 6.3 % and the worst
+quantisation 3.1 %. The reach (x 0.74 to x 1.36 of the network's nominal) covers the kit's process spread of R and
+C at 27 C and the series NMOS's own process spread (below). The fixed section keeps SH on a DC path whatever the
+code, and cutting it raises R_H beyond the trim's reach.
+
+The fixed section is 525 Ohm of res_xhigh_po in series with an NMOS (4.95 um by 0.5 um, gate on VDD, 408 Ohm at
+tt) with 20 kOhm of res_xhigh_po across it, so the NMOS takes 43 % of the fixed section and about 30 % of R_H at
+code 7. The combined library gives the res_xhigh_po body -2.47e-3 /K (design review P1), so after a trim at 27 C R_H alone would be 13 %
+low at 85 C and 17 % high at -40 C, which costs noise at ss_hot and bandwidth and transimpedance at ff_cold. The
+NMOS's on-resistance rises with temperature (by x 1.40 from 27 to 85 C at ss and 1.62 V, x 0.68 to -40 C at ff and
+1.98 V in a probe of one device), so it takes out most of that: in the sizing model's part view tau_H moves by
+x 0.969 at ss_hot and x 0.965 at ff_cold from its trimmed value (design review C22). ngspice drops the body's
+tempco and keeps the NMOS's, so the benches see tau_H move the other way, by about +8 % at ss_hot and -13 % at
+ff_cold. The 20 kOhm keeps SH tied to VB2 while VDD is low (design review C23). ``ctia(k, rh_share=0)`` draws
+R_H without the NMOS.
 
 The pole pair follows the same code. Each TRIM bit held low hangs 0.2, 0.4, 0.8 or 1.6 pF of MIM from N1 on VDD
 through a PMOS switch (5 um fingers, 2 to 16 of them), and a bit held high leaves its capacitor on a 200 kOhm bleed
@@ -92,7 +105,7 @@ to VDD, so no node floats. A faster code therefore speeds both R_H C_H and the p
 the range at every CI corner, where R_H alone could not move the band edge far enough at ss_hot (design review C8).
 
 A part is trimmed at test at 27 C and 1.8 V by choosing the code whose IN-to-OUT -3 dB frequency is nearest
-123.2 MHz, the schematic's value at tt and code 7. Every ctia bench does the same before it measures: the shared
+120.3 MHz, the schematic's value at tt and code 7 (the ac bench through ``coqline.sim`` with the code held at 7). Every ctia bench does the same before it measures: the shared
 script ``benches/ctia/trim_search`` reads the corner's temperature and supply, sets 27 C and 1.8 V, finds the code
 by successive approximation over the four bits, restores the corner and prints ``trim_code`` and ``trim_end``
 (1 where the search ends on code 0 or 15). ``-D hold=mid`` holds code 7 instead, for the untrimmed view below.
@@ -101,7 +114,9 @@ Figures of the schematic
 ------------------------
 
 The figures below are from ``make KIT=sky130A ctia`` and ``signoff run signoff/ctia_sky130.toml`` (trimmed), on
-the schematic, with C_P = 2.5 pF. The untrimmed view (``-D hold=mid``) has not been run again on this back end.
+the schematic, with C_P = 2.5 pF, after R_H's NMOS went in (design review C22). The untrimmed view
+(``-D hold=mid``) has not been run again on this back end. The 20 fixed-seed mismatch samples of the gain ratio at
+tt read 30.35 to 30.68 in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -115,22 +130,22 @@ the schematic, with C_P = 2.5 pF. The untrimmed view (``-D hold=mid``) has not b
      -
      - 7
      - 12
-     - 2
+     - 3
    * - bandwidth (MHz)
      - at least 100
-     - 123.2
-     - 116.0
-     - 124.6
+     - 120.3
+     - 113.2
+     - 131.3
    * - input-referred noise (nA)
      - at most 30 (27 for noise_bench_margin)
-     - 23.7
-     - 26.6
-     - 21.3
+     - 23.4
+     - 25.7
+     - 22.3
    * - transimpedance at OUT (kOhm)
      - 15 to 40
-     - 27.9
-     - 24.1
-     - 31.1
+     - 29.0
+     - 25.9
+     - 29.5
    * - charge collection (%)
      - at least 98
      - 99.49
@@ -143,14 +158,14 @@ the schematic, with C_P = 2.5 pF. The untrimmed view (``-D hold=mid``) has not b
      - 3.70
    * - high-gain peaking of \|f Z_pre\| (dB)
      - at most 2
-     - 1.04
-     - 1.14
-     - 0.72
+     - 0.99
+     - 1.06
+     - 0.76
    * - low-gain ringing of PRE (%)
      - at most 0.5
-     - 0.024
-     - 0.016
-     - 0.033
+     - 0.025
+     - 0.018
+     - 0.032
 
 Every row that these benches measure is met on the schematic at every CI corner, and the trim search ends inside
 its range at all three. The supply is read from a short transient after the operating point, because an operating
@@ -177,9 +192,9 @@ switching HG without a reset. The figures are from ``signoff run signoff/ctia_sk
      - ff_cold
    * - gain ratio
      - 27 to 33
-     - 30.6
-     - 29.0
      - 30.5
+     - 28.9
+     - 31.0
    * - linear range, high gain (uA)
      - at least 10
      - 10.9
@@ -189,21 +204,22 @@ switching HG without a reset. The figures are from ``signoff run signoff/ctia_sk
      - at least 300
      - 155
      - 338
-     - under 300
+     - 184
    * - recovery at the largest linear input (ns)
      - at most 20
      - 9.5
      - 10.5
-     - 8.2
+     - 8.1
    * - supply rejection at 10 MHz (dB), stretch
      - at least 30
-     - -7.6
-     - -6.0
-     - -9.0
+     - -8.1
+     - -6.8
+     - -8.5
 
-The high-gain range is met at tt and ss_hot. At ff_cold 10 uA lies about 6 % under the line, because A2's pair is
-deepest in weak inversion at -40 C and the transimpedance is highest there, and more A2 current would break the
-supply at ss, 85 C with low R and C. This was the third recorded attempt (design review C11), so the row is listed
+The high-gain range is met at tt and ss_hot. At ff_cold 10 uA lies 5.1 % under the line (the pulse bench's trial
+there), because A2's pair is deepest in weak inversion at -40 C, and more A2 current would break the supply at ss,
+85 C with low R and C. R_H's NMOS lowered the transimpedance at ff_cold from 31.1 to 29.5 kOhm but left the range
+at 8.4 uA. This was the third recorded attempt (design review C11), so the row is listed
 as out of reach with these figures. In low gain A1's 0.3 mA class-A sink slews before 300 uA. The supply rejection
 is poor because the input PMOS's source is VDD while its gate follows IN (C13).
 
@@ -230,37 +246,39 @@ tempco (-2.47e-3 /K) and the body's thermal noise. The figures below are from th
      - transimpedance (kOhm)
    * - tt
      - 7
-     - 25.0, 23.6
-     - 118.5
-     - 27.1
+     - 24.4, 23.3
+     - 116.0
+     - 28.3
    * - ss_hot
-     - 13
-     - 32.1, 27.0
-     - 121.4
-     - 17.8
+     - 12
+     - 29.4, 25.5
+     - 116.0
+     - 20.1
    * - ff_cold
-     - 1
-     - 19.8, 20.9
-     - 103.1
-     - 40.6
+     - 2
+     - 21.0, 21.9
+     - 113.4
+     - 37.4
    * - ss, 85 C, low R and C
-     - 1
-     - 29.1, 25.0
-     - 125.5
-     - 20.3
+     - 3
+     - 27.0, 24.2
+     - 113.6
+     - 24.3
    * - ff, -40 C, high R and C
-     - 13
-     - 21.3, 22.8
-     - 112.4
-     - 36.6
+     - 12
+     - 21.7, 23.0
+     - 115.4
+     - 34.8
 
-The part view misses 30 nA at ss_hot, where the largest terms are the input pair (19.7 nA, thermal) and A2's
-loads (13.2 nA), and it reads 40.6 kOhm and 103.1 MHz at ff_cold, where the body tempco raises R_H by 16 % at
--40 C. The model's codes are chosen on its own passives and differ by one from the benches' at ss_hot and ff_cold.
-At tt its bench view reads 23.6 nA against the noise bench's 23.7 nA and 118.5 MHz against the ac bench's
-123.2 MHz. ``--other-kit ihp-sg13g2`` prints the same back end on ihp-sg13g2's tables (design review R5-5): 13.5,
-18.2 and 10.0 nA at tt, ss_hot and ff_cold, 35.0 nA with the plan's core figure at ss_hot, and 4.03 mA with its
-core, so the form does not fit that kit as it is.
+The part view meets the 30 nA, 105 MHz and 15 to 40 kOhm that the back end was asked to hold at every CI corner
+and at both crossings, with the NMOS in R_H's fixed section (design review C22). Without it the same model read
+32.1 nA at ss_hot and 40.6 kOhm and 103.1 MHz at ff_cold. It does not keep the model's own 10 % margins (27 nA and
+110 MHz, DR5): 29.4 nA at ss_hot, where the largest terms are the input pair (18.6 nA, thermal), A2's loads
+(11.5 nA) and the pole pair (10.2 nA). The model's codes are chosen on its own passives and differ by one from the
+benches' at ss_hot and ff_cold. At tt its bench view reads 23.3 nA against the noise bench's 23.4 nA.
+``--other-kit ihp-sg13g2`` prints the same back end on ihp-sg13g2's tables (design review R5-5): 12.9, 17.3 and
+9.5 nA at tt, ss_hot and ff_cold, 34.5 nA with the plan's core figure at ss_hot, and 4.03 mA with its core, so the
+form does not fit that kit as it is. That table scales R_H by the resistor's tempco alone, without the NMOS.
 
 Power-up
 --------

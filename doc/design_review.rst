@@ -351,12 +351,12 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
    * - C7
      - ngspice drops the thermal noise of res_xhigh_po's body as it drops its tempco, so R_H's noise reads 1.2 nA instead of 6.7 nA at tt. With both put back by hand the sizing code reads 31.1 nA at ss_hot and 31.5 nA at slow devices, 85 C and low R and C, where the bench reads 28.3 nA: the bench can pass a part that fails.
      - serious
-     - The noise bench is held at 27 nA by the project's noise_bench_margin row, and the back end was redesigned (see "Back end on sky130A"): the bench reads 26.6 nA at ss_hot. The sizing model with the bodies' noise and tempco put back still reads 32.1 nA at ss_hot and 29.1 nA at slow devices, 85 C and low R and C, so the part view misses 30 nA at ss_hot. The largest terms there are the input pair (19.7 nA, thermal) and A2's loads (13.2 nA).
-     - The noise_bench_margin row (26.6 nA at ss_hot in signoff run signoff/ctia_sky130.toml); python -m coqline.sizing.ctia --kit sky130A; the noise row's pending entry.
+     - The noise bench is held at 27 nA by the project's noise_bench_margin row, the back end was redesigned (see "Back end on sky130A"), and an NMOS in R_H's fixed section opposes the body's tempco (C22). The bench reads 25.7 nA at ss_hot; the sizing model with the bodies' noise and tempco put back reads 29.4 nA at ss_hot and 27.0 nA at slow devices, 85 C and low R and C, under 30 but not under the model's own 27. The largest terms at ss_hot are the input pair (18.6 nA, thermal), A2's loads (11.5 nA) and the pole pair (10.2 nA).
+     - The noise_bench_margin row (25.7 nA at ss_hot in signoff run signoff/ctia_sky130.toml); python -m coqline.sizing.ctia --kit sky130A; the noise row's pending entry.
    * - C8
      - The trim moves R_H only, while the pole pair (RO, MIM and MO1's transconductance) moves with the corner. Over the 16 codes the band edge moves only from x 0.88 to x 1.06, so the search ends on code 15 at ss_hot and on code 1 at ff_cold, and the part view misses the bandwidth at ss_hot (105.9 MHz) and slow devices cold with high R and C (102.2 MHz) and reads 49 to 55 kOhm at the fast corners.
      - serious
-     - The pole pair's capacitance at N1 follows TRIM[3:0]: each bit held low hangs 0.2, 0.4, 0.8 or 1.6 pF of MIM on VDD through a PMOS switch, so a faster code speeds the pole pair with R_H. The search ends on codes 7, 12 and 2 at tt, ss_hot and ff_cold. The part view still reads 40.6 kOhm and 103.1 MHz at ff_cold, where the body tempco raises R_H by 16 %.
+     - The pole pair's capacitance at N1 follows TRIM[3:0]: each bit held low hangs 0.2, 0.4, 0.8 or 1.6 pF of MIM on VDD through a PMOS switch, so a faster code speeds the pole pair with R_H. The search ends on codes 7, 12 and 3 at tt, ss_hot and ff_cold. With R_H's NMOS (C22) the part view reads 37.4 kOhm and 113.4 MHz at ff_cold, where it read 40.6 kOhm and 103.1 MHz while the body tempco raised R_H by 16 %.
      - tests/test_ctia.py (the search ends inside the range at each CI corner, and on code 15 with trim_end = 1 for a target of 400 MHz); the trim_centred row; the sizing model's part view.
    * - C9
      - A2's pair at L = 0.15 um left its drain 92 mV from its source at ss_hot, under its V_DSAT of 99 mV, so A2's gain fell 42 %.
@@ -371,7 +371,7 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
    * - C11
      - The linear ranges read 2.5 uA in high gain and 77.5 uA in low gain against 10 and 300 uA. In high gain PRE and SH stay linear and OUT compresses: the pole-pair stage's pull-up must carry RO's current as OUT rises, so MO1's current and the stage's loop gain fall (28 % at 10 uA), and the weak-inversion A2 pair adds about 2 % (1.6 % at tt and 2.5 % at ff_cold for 40 mV in a DC sweep of the pair). In low gain A1's class-A output sink of 0.3 mA slews first: PRE must sink 300 uA through C_F and 77 uA into C_H, and reads 18 % high at 300 uA.
      - serious
-     - Third attempt, on the schematic: A2 on a constant-gm tail (0.61 mA at tt), a push-pull pole-pair stage (MO2's gate AC-coupled from N1) and RO of 1.33 kOhm. signoff run signoff/ctia_sky130.toml reads 10.9, 11.9 and 8.4 uA in high gain at tt, ss_hot and ff_cold, and 155 and 338 uA in low gain at tt and ss_hot. At ff_cold 10 uA lies 6 % under the line, because the pair is deepest in weak inversion at -40 C and the transimpedance is highest there (31 kOhm). More A2 current would move it, but the supply at ss, 85 C with low R and C already reads 3.87 mA. With three attempts recorded, both rows are listed as out of reach with these figures. The low-gain range still waits for the class-AB A1 with its compensation redone (next issue). The first two studies: the first tried more pull-up current, a class-AB pull-up, a narrower A2 pair and a 0.5 to 0.8 mA output sink (best 8.4 uA and 310 uA at tt, 2.5 uA at ss_hot, with 31.5 to 34.2 nA). The second made A1's output stage class-AB and the pole pair push-pull with A2 at 0.9 mA, which met both ranges at 30.8 nA and 3.98 mA.
+     - Third attempt, on the schematic: A2 on a constant-gm tail (0.61 mA at tt), a push-pull pole-pair stage (MO2's gate AC-coupled from N1) and RO of 1.33 kOhm. signoff run signoff/ctia_sky130.toml reads 10.9, 11.9 and 8.4 uA in high gain at tt, ss_hot and ff_cold, and 155 and 338 uA in low gain at tt and ss_hot. At ff_cold 10 uA lies 6 % under the line, because the pair is deepest in weak inversion at -40 C and the transimpedance is highest there (31 kOhm; 29.5 kOhm with R_H's NMOS of C22, which left the range at 8.4 uA). More A2 current would move it, but the supply at ss, 85 C with low R and C already reads 3.87 mA. With three attempts recorded, both rows are listed as out of reach with these figures. The low-gain range still waits for the class-AB A1 with its compensation redone (next issue). The first two studies: the first tried more pull-up current, a class-AB pull-up, a narrower A2 pair and a 0.5 to 0.8 mA output sink (best 8.4 uA and 310 uA at tt, 2.5 uA at ss_hot, with 31.5 to 34.2 nA). The second made A1's output stage class-AB and the pole pair push-pull with A2 at 0.9 mA, which met both ranges at 30.8 nA and 3.98 mA.
      - The linear_input_high_gain and linear_input_low_gain rows, listed as out of reach; tests/test_ctia.py's push-pull test at ff_cold, a listed miss (strict xfail).
    * - C12
      - In 8 of 20 mismatch samples at tt the ratio bench's operating point was lost after the trim search's reset: 4 runs aborted with ngspice's timestep too small and 4 read nonsense. Source stepping stalls near 70 % of the supply, where the bias servo leaves its rail, and the transient that then sets the operating point took 100 ns steps, in which newton put over 20 V across RO's body segments, where res_xhigh_po's voltage coefficient turns the body negative (-85 Ohm in one sample), and stayed there. A probe of the ratio bench's start on seeds 1 to 60 in both gain modes lost 16 of 120 runs at that step, 3 at 50 ns, 2 with the Gear method at 100 ns, and none at 30 ns or 10 ns at tt, nor at 30 ns at ss_hot and ff_cold. Power-up with supply ramps of 200 ns to 200 us, and VB1 forced to either rail for 5 us, returned every failing sample to the same operating point, so the circuit has no second state.
@@ -386,12 +386,12 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
    * - C14
      - The back end sets much of the noise at ss_hot, where the plan budgeted 8 nA for A2. ngspice's own per-device contributions read, in nA of the 28.3 total (the noise bench at ss_hot, code 15, run through coqline.sim with a summary point added to its noise line): input NMOS 14.9, input PMOS 9.3, A2 loads 10.4 and 8.7, MO1 10.4, MO2 6.2, A2 pair 6.7 and 6.1, third stage 5.4. A2, its loads and the pole-pair stage together give about 20 nA. The pole-pair stage's share grows with its transconductance, because C_O1 must grow with the stage's loop gain to hold its Q.
      - serious
-     - A2 on a constant-gm tail with its gate line RC-filtered, mirror loads of 5 um by 2 um, and a push-pull pole-pair stage. At ss_hot the back end (A2 pair 7.4, loads 10.7, tail 2.4, pole pair 8.0 nA by the sizing model's ngspice view) is about 15.6 nA, against about 20 nA before.
+     - A2 on a constant-gm tail with its gate line RC-filtered, mirror loads of 5 um by 2 um, and a push-pull pole-pair stage. At ss_hot the back end (A2 pair 7.0, loads 10.2, tail 2.5, pole pair 7.7 nA by the sizing model's ngspice view, with R_H's NMOS of C22) is about 14.8 nA, against about 20 nA before.
      - The noise rows at ss_hot; tests/test_sizing.py compares the A2 pair, loads, tail and pole-pair terms with these contributions within 25 %.
    * - C15
      - Mismatch slows some parts beyond the trim's reach. Over 20 fixed-seed samples the search at tt ended anywhere from code 4 to 15 and OUT's baseline lay from 0.58 to 0.78 V, and at ss_hot 4 of the 19 samples that ran read 89.9 to 99.2 MHz (signoff sim signoff/ctia_sky130.toml ac --corner ss_hot --schematic --samples 20). The 20th, sample 16, was voided by an ngspice error while source stepping found the operating point of each trim trial: one newton step put about 3e203 V across XRF_11, a segment of R_F, in the kit's body expression (b.xdut.xrf_11.brbody). ngspice rejected the step and the figures were sound (the same node voltages to 10 digits with optran 1 0 1), but signoff voids any run with an error line.
      - serious
-     - The pole pair now follows the trim code (C8). On the new back end all 20 samples at ss_hot read 114.6 to 119.2 MHz, with the search ending on codes 11 to 15 (signoff sim signoff/ctia_sky130.toml ac --corner ss_hot --schematic --samples 20), and the search at tt ends on codes 6 to 11 over the 20 ratio samples. The error of the old sample 16 is a solver event rather than a fault of the scripts, so nothing was changed for it.
+     - The pole pair now follows the trim code (C8). On the new back end with R_H's NMOS (C22) all 20 samples at ss_hot read 111.3 to 114.1 MHz, with the search ending on codes 11 to 14 (signoff sim signoff/ctia_sky130.toml ac --corner ss_hot --schematic --samples 20); before the NMOS they read 114.6 to 119.2 MHz on codes 11 to 15. The error of the old sample 16 is a solver event rather than a fault of the scripts, so nothing was changed for it.
      - The run named here, kept on the pending list under the bandwidth row.
    * - C16
      - At ss, -40 C and 1.62 V, a crossing outside the CI corners, the gain ratio reads 6.2 to 6.6 instead of 30, with a sane operating point. The low-gain group's NMOS switch MSW has its source at IN (0.82 V there) and its gate at VDD, so its V_GS of 0.80 V lies under its V_TH of 0.91 V, which the body effect raises at -40 C. Its conductance is 0.6 mS against 53.5 mS at tt, and the 7.5 pF group hangs off IN through it (the ratio bench at that crossing through coqline.sim, with an operating point printed after HG is lowered).
@@ -402,7 +402,7 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
 Back end on sky130A
 -------------------
 
-The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to R5-5 in "Review of the back-end plan"). A2 is a PMOS pair of 675 um (L = 0.25 um) whose tail is mirrored 60:1 from the unit of a constant-gm loop (MGA, MGB of four times its width with 7 kOhm of res_xhigh_po in its source, 1.41 um wide like RO, and an NMOS mirror), so gm_A2 goes as one over the loop's resistor and gm_A2 times RO holds over process. The pole-pair stage is push-pull: MO2's gate is AC-coupled from N1 by 2 pF and biased from PB through 500 kOhm. R_H is 600 Ohm (tau_H 1.19 ns at code 7), and the trim target is 123.2 MHz. Figures are from signoff run signoff/ctia_sky130.toml on the schematic unless a row names another run.
+The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to R5-5 in "Review of the back-end plan"). A2 is a PMOS pair of 675 um (L = 0.25 um) whose tail is mirrored 60:1 from the unit of a constant-gm loop (MGA, MGB of four times its width with 7 kOhm of res_xhigh_po in its source, 1.41 um wide like RO, and an NMOS mirror), so gm_A2 goes as one over the loop's resistor and gm_A2 times RO holds over process. The pole-pair stage is push-pull: MO2's gate is AC-coupled from N1 by 2 pF and biased from PB through 500 kOhm. R_H is 633 Ohm at code 7 (tau_H 1.27 ns), its fixed section holding an NMOS that opposes the resistor's tempco (C22), and the trim target is 120.3 MHz. Figures are from signoff run signoff/ctia_sky130.toml on the schematic unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -416,22 +416,22 @@ The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to 
    * - R4-1
      - The back end gave 20.6 nA of the 28.3 nA at ss_hot.
      - serious
-     - A2's loads at 5 um by 2 um and the push-pull stage, A2's tail gate line filtered by 100 kOhm and 2 pF (unfiltered, the loop's own NMOS added 8 nA at ss_hot in a first try). The bench reads 23.7, 26.6 and 21.3 nA at tt, ss_hot and ff_cold.
+     - A2's loads at 5 um by 2 um and the push-pull stage, A2's tail gate line filtered by 100 kOhm and 2 pF (unfiltered, the loop's own NMOS added 8 nA at ss_hot in a first try). The bench reads 23.4, 25.7 and 22.3 nA at tt, ss_hot and ff_cold with R_H's NMOS (C22).
      - The noise rows; tests/test_sizing.py's terms against .noise at tt.
    * - R4-2
      - The bench leaves out the res_xhigh_po bodies' noise and tempco.
      - serious
-     - The noise_bench_margin row holds the bench at 27 nA. The part view still misses 30 nA at ss_hot (32.1 nA, finding C7).
+     - The noise_bench_margin row holds the bench at 27 nA (25.7 nA at ss_hot). With R_H's NMOS (C22) the part view reads at most 29.4 nA, at ss_hot, against 30, and 27.0 nA at slow devices, 85 C with low R and C.
      - The noise_bench_margin row; python -m coqline.sizing.ctia --kit sky130A.
    * - R4-3
      - The transimpedance spread let 10 uA compress at ff_cold.
      - serious
-     - The constant-gm tail. The bench's transimpedance spans 24.1 to 31.1 kOhm; 10 uA still reads 8.4 uA of range at ff_cold (finding C11).
+     - The constant-gm tail, and R_H's NMOS (C22). The bench's transimpedance spans 25.9 to 29.5 kOhm, the part view's 20.1 to 37.4 kOhm; 10 uA still reads 8.4 uA of range at ff_cold (finding C11).
      - The linear_input_high_gain row, listed as out of reach; tests/test_ctia.py's gm x RO test at -40, 27 and 85 C.
    * - R4-5
      - The trim ended on code 0 or 15 at six of eight crossings and at ss_hot.
      - serious
-     - The pole pair's capacitance follows TRIM[3:0] (finding C8). Codes 7, 12 and 2 at the CI corners. The crossings are not run again yet.
+     - The pole pair's capacitance follows TRIM[3:0] (finding C8). Codes 7, 12 and 3 at the CI corners. The crossings are not run again yet.
      - tests/test_ctia.py's search at each CI corner; the crossings study of the next issue.
    * - R5-1
      - A T/R tail peaks at ss, 85 C with low R and C.
@@ -441,7 +441,7 @@ The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to 
    * - R5-2
      - OUT's linear swing must reach 0.45 V at every corner.
      - serious
-     - The push-pull stage leaves 0.76 V from OUT up to MO2's V_DSAT at ss_hot (the sizing model's headroom table), but A2's pair compresses first, so the range binds at ff_cold at 0.26 V of OUT.
+     - The push-pull stage leaves 0.76 V from OUT up to MO2's V_DSAT at ss_hot (the sizing model's headroom table), but A2's pair compresses first, so the range binds at ff_cold at 0.25 V of OUT (8.4 uA x 29.5 kOhm).
      - The linear-range rows; tests/test_ctia.py's push-pull test, a listed miss.
    * - R5-3
      - The template wrote no ad, as, pd or ps.
@@ -451,7 +451,7 @@ The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to 
    * - R5-5
      - The ihp-sg13g2 window was found with a noiseless back end.
      - serious
-     - python -m coqline.sizing.ctia --kit sky130A --other-kit ihp-sg13g2 prints this back end on ihp-sg13g2's tables: 13.5, 18.2 and 10.0 nA at tt, ss_hot and ff_cold, 35.0 nA with the plan's core at ss_hot and 4.03 mA. The form does not fit there as it is: the pair's V_SD falls 132 mV short with VB2 at VSS, and the core leaves the back end 2.4 nA at ss_hot.
+     - python -m coqline.sizing.ctia --kit sky130A --other-kit ihp-sg13g2 prints this back end on ihp-sg13g2's tables: 12.9, 17.3 and 9.5 nA at tt, ss_hot and ff_cold, 34.5 nA with the plan's core at ss_hot and 4.03 mA. The form does not fit there as it is: the pair's V_SD falls 132 mV short with VB2 at VSS, and the core leaves the back end 2.4 nA at ss_hot.
      - tests/test_backend.py.
    * - C17
      - The op bench read 6.55 mA at ff, -40 C, 1.98 V with high R and C (R4-6), and the sizing model's operating point 7.79 mA at ff_cold. An operating point that ngspice takes from its transient fallback keeps the capacitors' currents of the transient's last step (CC1 656 uA and CO3 310 uA in one run), so i(vdd) reads them too, while a transient started from the same point draws 3.80 mA and holds it.
@@ -478,3 +478,13 @@ The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to 
      - minor
      - None yet. A longer tail and loop unit, or a cascode on the tail, is the fix to try.
      - tests/test_ctia.py's common-mode test, a listed miss (strict xfail).
+   * - C22
+     - The res_xhigh_po body's tempco, which ngspice drops, moved the trimmed tau_H by x 0.860 at ss_hot and x 1.164 at ff_cold in the sizing model's part view (the combined library's -2.47e-3 /K at typical, finding P1). The part view read 32.1 nA at ss_hot against 30, and 40.6 kOhm and 103.1 MHz at ff_cold against 40 kOhm and 105 MHz (python -m coqline.sizing.ctia --kit sky130A before this change).
+     - serious
+     - An NMOS (4.95 um by 0.5 um, gate on VDD, 408 Ohm at tt) takes 43 % of R_H's fixed section, about 30 % of R_H at code 7; its on-resistance rises with temperature where the body's falls. R_H is 640 Ohm nominal and the trim target 120.3 MHz, so code 7 stays the nominal. The part view's tau_H now moves by x 0.969 at ss_hot and x 0.965 at ff_cold. The NMOS's process spread widens the trim's reach to x 0.74 to x 1.36, so the worst step is 6.3 % and the worst quantisation 3.1 %, against 5.8 % and 2.8 % before. ngspice sees the NMOS's tempco alone, so the benches' tau_H rises 8 % at ss_hot and falls 13 % at ff_cold from the trimmed value.
+     - tests/test_trim.py: R_H of every code at tt against the plan, at ss_hot and ff_cold against the sizing model's network (a second simulation), and at -40 and 85 C against a hand sum with the card's tempco; the steps test, a listed miss (strict xfail). The sizing model's part view at the CI corners and its two crossings.
+   * - C23
+     - With the NMOS of C22 alone in the fixed section, SH lost its DC path while source stepping held VDD low, and at ff_cold the ac bench's operating point after the trim search completed on a false state (OUT at -1.29 V, N1 at 3.10 V, i(vdd) at +138 mA): 1.16 MHz and 6.6 Ohm. A transient alone from that point (optran 0 0 0) found the right state at ff_cold but a dead one at ss_hot (VB1 at 1.77 V, X at 0.07 V), and newton from the code's 27 C point fell back to source stepping and the same false state.
+     - serious
+     - 20 kOhm of res_xhigh_po across the NMOS keeps SH on VB2 at any supply and takes 2 % off the NMOS's resistance. The benches keep their solver (source stepping, then the transient). coqline.sim also lost its 600 s limit on an ngspice run, which had ended a sizing run at ss_hot with a traceback; ngspice's own iteration counts bound a run.
+     - The ac and noise benches at the CI corners in signoff run signoff/ctia_sky130.toml.

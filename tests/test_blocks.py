@@ -6,8 +6,16 @@ from coqline import blocks, prim
 def test_netlist_holds_the_ports_and_the_trim(k):
     text = blocks.ctia(k).spice()
     assert ".subckt ctia IN OUT HG TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VDD VSS" in text
+    assert ".subckt rh_trim SH VB2 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS" in text
+    assert "XRH SH VSS TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS rh_trim" in text
+    assert "XSF NF VDD VB2 VSS sky130_fd_pr__nfet_01v8" in text
+
+
+def test_netlist_without_the_series_nmos(k):
+    text = blocks.ctia(k, rh_share=0).spice()
     assert ".subckt rh_trim SH VB2 TRIM3 TRIM2 TRIM1 TRIM0 VSS" in text
     assert "XRH SH VSS TRIM3 TRIM2 TRIM1 TRIM0 VSS rh_trim" in text
+    assert "XSF" not in text
 
 
 def test_feedback_units_follow_the_request(k):

@@ -179,9 +179,9 @@ def test_band_edge_rises_with_every_code(k, netlist, tmp_path):
         "band edge of codes 0 to 15: " + ", ".join(f"{edge:.2f}" for edge in edges) + " MHz")
 
 
-def test_trim_switches_within_their_share_in_the_ctias_network(k, tmp_path):
+def test_trim_switches_within_their_share_in_the_ctias_network(k, block, tmp_path):
     netlist = tmp_path / "rh_trim.spice"
-    netlist.write_text(trim.rh_trim(k, vb2=0).spice())
+    netlist.write_text(block.trim.spice())
     corner = trim.crossing(k)
     figures = sim.run(k, CASES / "ctia_switches.sp", [netlist], tmp_path / "run", corner=corner, replace=ROOTED,
                       wanted=[f"share_{bit}" for bit in range(trim.BITS)])

@@ -34,7 +34,7 @@ def extract(kit, folder, cells):
     listed = ", ".join(f'"{name}"' for name in names)
     (folder / "signoff" / "extract.toml").write_text(CONFIG.format(kit=signoff_kit(kit), cells=listed))
     run = subprocess.run(["signoff", "extract", "signoff/extract.toml", *names], cwd=folder, capture_output=True,
-                         text=True, timeout=600)
+                         text=True)
     assert run.returncode == 0, f"signoff extract failed:\n{run.stdout}\n{run.stderr}"
     return {name: (folder / "build" / "extracted" / f"{name}.spice").read_text() for name in names}
 

@@ -6,7 +6,8 @@ import pytest
 from scipy.optimize import brentq
 
 from coqline import prim, sim
-from coqline.blocks import trim
+from coqline.blocks import tia, trim
+from coqline.sizing import ctia as sizing
 from coqline.sizing import passives
 from conftest import CASES, ROOT
 
@@ -218,3 +219,101 @@ def test_held_code_skips_the_search_and_keeps_the_corner(k, netlist, tmp_path, c
     assert figures["temp_after"] == pytest.approx(found.temp)
     assert figures["vdd_after"] == pytest.approx(found.vdd)
     assert "Doing analysis at TEMP = 27.000000" not in (tmp_path / "held" / "run.log").read_text()
+
+
+# the ctia's network: its R_H and C_H, VB2 on VSS, and the NMOS in series with the fixed section
+
+@pytest.fixture(scope="module")
+def shared(k, tmp_path_factory):
+    block = tia.ctia(k)
+    record = block.trim.record
+    plan = trim.plan(k, block.rh_ohm, block.ch_pf * 1e-12, record["vb2"], record["share"])
+    path = tmp_path_factory.mktemp("rh_shared") / "rh_trim.spice"
+    path.write_text(block.trim.spice())
+    return plan, path
+
+
+def shared_run(k, path, folder, corner="tt"):
+    return sim.run(k, CASES / "ctia_rh.sp", [path], folder, corner=corner, replace=ROOTED,
+                   wanted=[*(f"rh_{code}" for code in range(trim.CODES)), "series_ohms"])
+
+
+def test_shared_network_of_every_code_at_tt_against_the_plan(k, shared, tmp_path):
+    plan, path = shared
+    assert plan.share == tia.RH_SHARE and plan.series is not None
+    assert ".subckt rh_trim SH VB2 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS" in path.read_text()
+    figures = shared_run(k, path, tmp_path)
+    for code, ohms in enumerate(plan.codes):
+        assert figures[f"rh_{code}"] == pytest.approx(ohms, rel=0.01), code
+    part = plan.series.across(plan.series.ohms_typical)
+    assert figures["series_ohms"] == pytest.approx(part, rel=0.02)
+    assert part / (plan.fixed.ohms + part) == pytest.approx(plan.share, rel=0.05)
+    assert plan.series.bleed.ohms == pytest.approx(trim.BLEED * plan.series.ohms_typical, rel=0.02)
+    assert plan.nominal in (7, 8)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (design review C22): the series NMOS's process spread widens "
+                                       "the reach to x 0.74 to x 1.36, so the worst step is 6.3 % and the worst "
+                                       "quantisation 3.1 %")
+def test_shared_network_steps_as_fine_as_the_plain_networks(shared):
+    plan, _ = shared
+    assert plan.worst_step < 1.06
+    assert plan.worst_quantisation < 0.03
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_shared_network_at_the_ci_corners_against_the_sizing_model(k, shared, tmp_path, corner):
+    """ngspice leaves out the resistor body's tempco, so the model is read without it here, with the series NMOS at
+    the corner from its own probe: a second simulation of the figure that the model builds tau_H from."""
+    plan, path = shared
+    figures = shared_run(k, path, tmp_path, corner)
+    found = sim.corner(k, corner)
+    models = passives.read(k, found)
+    series = sizing.series_at(k, plan, found)
+    bleed = plan.series.bleed
+    bleed_ohms = sizing._ohms(models, tia.Res(1, bleed.w, bleed.l, bleed.units), found.temp, False)
+    assert figures["series_ohms"] == pytest.approx(plan.series.across(series, bleed_ohms), rel=0.02)
+    for code in (1, plan.nominal, trim.CODES - 2):
+        model = sizing.shaper(models, plan, code, found.temp, False, series)[0]
+        assert figures[f"rh_{code}"] == pytest.approx(model, rel=0.01), code
+
+
+def body_factor(temp):
+    """res_xhigh_po's body against 27 C by hand from the combined library's card: tc1 = -1.47e-3 - 5e-7 x the sheet's
+    2000 Ohm at typical, tc2 = 2.7e-6, both about 25 C (design review P1)."""
+    def value(t):
+        return 1 + (-1.47e-3 - 5e-7 * 2000) * (t - 25) + 2.7e-6 * (t - 25) ** 2
+    return value(temp) / value(27)
+
+
+@pytest.mark.parametrize("temp", [-40, 85])
+def test_series_nmos_holds_rh_against_the_bodys_tempco(k, shared, temp):
+    """R_H at the nominal code in the part view, against a hand sum of its branches with the body factor on every
+    resistor and the NMOS at its probed value: within 1.5 %, and at most half the body's own excursion from 27 C."""
+    plan, _ = shared
+    corner = sim.Corner("tt", "typ", "typ", temp, k.vdd)
+    models = passives.read(k, corner)
+    series = sizing.series_at(k, plan, corner)
+    model = sizing.shaper(models, plan, plan.nominal, temp, True, series)[0]
+    typical = sizing.shaper(models, plan, plan.nominal, 27, True, plan.series.ohms_typical)[0]
+    factor = body_factor(temp)
+    conductance = 1 / (plan.fixed.ohms * factor + plan.series.across(series, plan.series.bleed.ohms * factor))
+    for bit, (section, switch) in enumerate(zip(plan.resistors, plan.switches)):
+        if plan.nominal >> bit & 1:
+            conductance += 1 / (section.ohms * factor + switch.ohms_typical)
+    assert model == pytest.approx(1 / conductance, rel=0.015)
+    assert abs(model / typical - 1) < abs(factor - 1) / 2, (temp, model / typical, factor)
+    # the NMOS's on-resistance rises with temperature, the body's falls
+    assert (series / plan.series.ohms_typical - 1) * (factor - 1) < 0
+
+
+@pytest.mark.parametrize("share", [-0.1, trim.MOST_SHARE + 0.01, True, "0.3", float("nan")])
+def test_share_out_of_range_fails_clearly(k, share):
+    with pytest.raises(prim.RequestError, match="share"):
+        trim.plan(k, 600, 2e-12, 0, share)
+
+
+def test_largest_share_is_drawn(k):
+    plan = trim.plan(k, 600, 2e-12, 0, trim.MOST_SHARE)
+    part = plan.series.across(plan.series.ohms_typical)
+    assert part / (plan.fixed.ohms + part) == pytest.approx(trim.MOST_SHARE, rel=0.05)

@@ -63,11 +63,13 @@ X{{ name }}_{{ index }} {{ a if index == 0 else name ~ '_' ~ index }} {{ b if in
 {{ mos('MIN', 'HGB', 'HG', 'VSS', 'VSS', s.inverter_n) }}
 {{ res('RF', 'IN', 'PRE', s.feedback_resistor) }}
 
-* shaper: C_H into SH, R_H back to VB2, which is VSS on this kit
+* shaper: C_H into SH, R_H back to VB2, which is VSS on this kit; an NMOS in series with R_H's fixed section, gate
+* on VDD, rises with temperature where the res_xhigh_po bodies fall
 {{ cap('CH', 'PRE', 'SH', s.shaper_cap) }}
 {{ shaper_resistor }}
 
-* A2's bias: a constant-gm loop whose resistor matches RO, so gm_A2 x RO holds over process and temperature
+* A2's bias: a constant-gm loop whose resistor matches RO, so gm_A2 follows 1 / RO over process, and gm_A2 x RO
+* stays within -12.5 % and +7 % of its 27 C value from -40 to 85 C at tt
 {{ mos('MGA', 'GG', 'GG', 'VDD', 'VDD', s.gm_unit) }}
 {{ mos('MGB', 'GN', 'GG', 'GS', 'VDD', s.gm_wide) }}
 {{ res('RG', 'VDD', 'GS', s.gm_resistor) }}

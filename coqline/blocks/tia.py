@@ -96,9 +96,15 @@ def resistor(k, ohms, w=0.35):
     return Res(segments, w, l, parallel, segments * resistors.segment_ohms(k, w, l) / parallel)
 
 
-def ctia(k, cp_pf=2.5, cf_ff=250, ratio=30, ch_pf=2, rh_ohm=600, sizes=None):
+# the part of R_H's fixed section that an NMOS takes at tt and 27 C, so that its on-resistance, which rises with
+# temperature, cancels most of the res_xhigh_po body's fall that the trim at 27 C never sees (design review C22)
+RH_SHARE = 0.45
+
+
+def ctia(k, cp_pf=2.5, cf_ff=250, ratio=30, ch_pf=2, rh_ohm=640, sizes=None, rh_share=RH_SHARE):
     """The charge amplifier: ports IN OUT HG TRIM3..TRIM0 IBIAS VDD VSS. ratio is the number of C_F units that
-    low gain adds to the one of high gain."""
+    low gain adds to the one of high gain. rh_share is the part of R_H's fixed section taken by the NMOS that
+    opposes the resistor's tempco, 0 for none."""
     cp_pf, cf_ff, ch_pf, rh_ohm = (_number(name, value) for name, value in
                                    (("cp_pf", cp_pf), ("cf_ff", cf_ff), ("ch_pf", ch_pf), ("rh_ohm", rh_ohm)))
     if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
@@ -109,8 +115,8 @@ def ctia(k, cp_pf=2.5, cf_ff=250, ratio=30, ch_pf=2, rh_ohm=600, sizes=None):
     chosen = default_sizes(k, models, cf_ff, ratio, ch_pf)
     chosen.update(sizes or {})
     block = Ctia(k, cp_pf, cf_ff, ratio, ch_pf, rh_ohm, chosen)
-    block.trim = trim.rh_trim(k, ohms=rh_ohm, farads=ch_pf * 1e-12, vb2=0)
-    block.shaper = f"XRH SH VSS TRIM3 TRIM2 TRIM1 TRIM0 VSS {block.trim.name}"
+    block.trim = trim.rh_trim(k, ohms=rh_ohm, farads=ch_pf * 1e-12, vb2=0, share=rh_share)
+    block.shaper = f"XRH SH VSS {' '.join(block.trim.ports[2:])} {block.trim.name}"
     return block
 
 

@@ -479,13 +479,25 @@ def _farads(models, capacitor):
 
 
 def shaper_plan(k, block):
-    return trim.plan(k, block.rh_ohm, block.ch_pf * 1e-12, block.trim.record["vb2"])
+    record = block.trim.record
+    return trim.plan(k, block.rh_ohm, block.ch_pf * 1e-12, record["vb2"], record.get("share", 0.0))
 
 
-def shaper(models, plan, code, temp, body):
+def series_at(k, plan, corner):
+    """The on-resistance of the NMOS in series with R_H's fixed section at a corner, 0 where there is none."""
+    return trim.series_ohms(k, plan.series, corner, plan.vb2) if plan.series else 0.0
+
+
+def shaper(models, plan, code, temp, body, series=None):
     """R_H at a code, and the conductance whose 4kT is its noise current: the whole network's with the bodies, only
-    the heads' and the switches' as ngspice sees it. A switch is taken at its typical on-resistance."""
-    sections = [(plan.fixed, 0.0)] + [(section, switch.ohms_typical)
+    the heads' and the switches' as ngspice sees it. A switch is taken at its typical on-resistance, and the fixed
+    section's series NMOS at series ohms (its typical value where not given); both are noisy in either view."""
+    if series is None:
+        series = plan.series.ohms_typical if plan.series else 0.0
+    if plan.series:
+        bleed = plan.series.bleed
+        series = plan.series.across(series, _ohms(models, tia.Res(1, bleed.w, bleed.l, bleed.units), temp, body))
+    sections = [(plan.fixed, series)] + [(section, switch.ohms_typical)
                                       for bit, (section, switch) in enumerate(zip(plan.resistors, plan.switches))
                                       if code >> bit & 1]
     conductance = noisy = 0.0
@@ -510,22 +522,28 @@ class Trim:
     tau: float
     ohms: float
     farads: float
+    series: float = 0.0
 
 
 def trimmed(k, block, plan, point, view=PART, code=None):
-    """The code nearest the nominal tau_H at 27 C on the point's passives, and tau_H at the point's temperature."""
+    """The code nearest the nominal tau_H at 27 C and the nominal supply on the point's passives and devices, and
+    tau_H at the point's temperature and supply, the series NMOS taken at each from its own run."""
     body = view == PART
-    typical, models = passives.read(k, "tt"), passives.read(k, point.corner)
+    corner = sim.corner(k, point.corner)
+    typical, models = passives.read(k, "tt"), passives.read(k, corner)
     cap = block.sizes["shaper_cap"]
     farads = _farads(models, cap)
-    nominal = shaper(typical, plan, plan.nominal, 27, body)[0] * _farads(typical, cap)
-    production = [shaper(models, plan, index, 27, body)[0] * farads for index in range(len(plan.codes))]
+    production_series = series_at(k, plan, replace(corner, temp=27, vdd=k.vdd))
+    series = series_at(k, plan, corner)
+    nominal = shaper(typical, plan, plan.nominal, 27, body, series_at(k, plan, "tt"))[0] * _farads(typical, cap)
+    production = [shaper(models, plan, index, 27, body, production_series)[0] * farads
+                  for index in range(len(plan.codes))]
     if code is None:
         code = min(range(len(plan.codes)), key=lambda index: abs(math.log(production[index] / nominal)))
-    ohms = shaper(models, plan, code, point.corner.temp, body)[0]
+    ohms = shaper(models, plan, code, corner.temp, body, series)[0]
     return Trim(code, code in (0, len(plan.codes) - 1), production[plan.nominal] / nominal,
                 production[code] / production[plan.nominal], ohms * farads / production[code], ohms * farads, ohms,
-                farads)
+                farads, series)
 
 
 # network
@@ -711,7 +729,7 @@ def network(k, block, point, figures, view=PART, code=None, plan=None):
         if not chosen.code >> bit & 1:
             chain.capacitance("N1", "VSS", _farads(models, sizes["pole_trim"][bit]))
     chain.conductance("SH", "VSS", 1 / chosen.ohms)
-    sources.append(("RH", "SH", "VSS", 4 * kT * shaper(models, plan, chosen.code, temp, body)[1], 0.0))
+    sources.append(("RH", "SH", "VSS", 4 * kT * shaper(models, plan, chosen.code, temp, body, chosen.series)[1], 0.0))
     chain.capacitance("IN", "VSS", block.cp_pf * 1e-12)
     chain.capacitance("OUT", "VSS", LOAD)
     return chain, found, chosen, sources

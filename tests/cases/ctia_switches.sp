@@ -1,6 +1,6 @@
-ctia test circuit: each trim switch's share of its branch in R_H with VB2 at VSS, every bit on
+ctia test circuit: each trim switch's share of its branch in the ctia's R_H with VB2 at VSS, every bit on
 itest 0 sh dc 10u
-xdut sh 0 trim3 trim2 trim1 trim0 0 rh_trim
+xdut sh 0 trim3 trim2 trim1 trim0 vdd 0 rh_trim
 vdd vdd 0 {vdd}
 .param trim_code = 15
 .include $ROOT/benches/ctia/trim_pins.spice
