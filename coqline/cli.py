@@ -3,7 +3,7 @@ import sys
 
 import coqline
 from coqline import blocks, prim
-from coqline.layout import Cell, Device, LayoutError
+from coqline.layout import Cell, Device, LayoutError, writable
 
 
 def primitive_cells(k):
@@ -62,7 +62,11 @@ def _ctia(arguments):
     except (coqline.KitError, prim.RequestError) as error:
         print(f"coqline: {error}", file=sys.stderr)
         return 2
-    spice = tia.write(arguments.out or f"build/{arguments.kit}/ctia")
+    try:
+        spice = tia.write(arguments.out or f"build/{arguments.kit}/ctia")
+    except LayoutError as error:
+        print(f"coqline: {error}", file=sys.stderr)
+        return 2
     print(f"wrote {spice}")
     return 0
 
@@ -86,12 +90,15 @@ def main(argv=None):
         print(f"coqline: {error}", file=sys.stderr)
         return 2
     out = arguments.out or f"build/{arguments.kit}/prim"
-    for cell in cells:
-        try:
-            gds, spice = cell.write(f"{out}/{cell.name}")
-        except LayoutError as error:
-            print(f"coqline: {error}", file=sys.stderr)
-            return 2
+    try:
+        # every cell's folder is checked before the first is written, so a refused run writes nothing
+        for cell in cells:
+            writable(f"{out}/{cell.name}", cell.outputs())
+        written = [cell.write(f"{out}/{cell.name}") for cell in cells]
+    except LayoutError as error:
+        print(f"coqline: {error}", file=sys.stderr)
+        return 2
+    for gds, spice in written:
         print(f"wrote {gds} and {spice}")
     return 0
 

@@ -104,3 +104,53 @@ def test_ratio_bench_against_the_model(k, tmp_path):
 @pytest.mark.parametrize("groups, error", [((30, 1), 100 * (30 - 1 / 30) / 30), ((2, 30), 50.0), ((1, 32), 200 / 30)])
 def test_ratio_bench_sees_a_wrong_array(k, tmp_path, groups, error):
     assert ratio_run(k, tmp_path, groups)["ratio_error_pct"] == pytest.approx(error, rel=1e-3)
+
+
+def unit_for_side(k, side):
+    """The unit (fF) whose square side is side um at the typical corner."""
+    return passives.read(k, "tt").capacitance(side, side) * 1e15
+
+
+def test_unit_just_inside_the_largest_side_is_drawn(k):
+    unit = unit_for_side(k, caps.MOST_SIDE - 0.05)
+    cell = prim.cap_array(k, unit_ff=unit, groups=(1,))
+    assert cell.devices
+
+
+def test_unit_just_past_the_largest_side_is_refused(k):
+    unit = unit_for_side(k, caps.MOST_SIDE + 0.05)
+    with pytest.raises(prim.RequestError, match=r"over the 30 um"):
+        prim.cap_array(k, unit_ff=unit, groups=(1,))
+
+
+def test_huge_unit_is_refused_before_drawing(k):
+    with pytest.raises(prim.RequestError, match="1e\\+09 fF"):
+        prim.cap_array(k, unit_ff=1e9)
+
+
+def test_array_area_bound_just_inside_and_just_past(k):
+    """The largest odd count of 1 pF units that is drawn covers at most the bound, and two more are refused."""
+    def drawn(count):
+        try:
+            return prim.cap_array(k, unit_ff=1000, groups=(count,))
+        except prim.RequestError as error:
+            assert "um2" in str(error)
+            return None
+
+    low, high = 1, 201
+    assert drawn(low) is not None and drawn(high) is None
+    while high - low > 2:
+        middle = (low + high) // 2 | 1
+        if drawn(middle) is None:
+            high = middle
+        else:
+            low = middle
+    cell = drawn(low)
+    box = cell.gds.bounding_box()
+    assert cell is not None and drawn(low + 2) is None
+    assert (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]) > 0.5 * caps.MOST_AREA
+
+
+def test_huge_group_count_is_refused_before_placement(k):
+    with pytest.raises(prim.RequestError, match="um2"):
+        prim.cap_array(k, unit_ff=250, groups=(1, 10 ** 8))

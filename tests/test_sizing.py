@@ -201,3 +201,14 @@ def test_loop_law_orders_the_corners(k, operating):
     hot = ctia.loop_current(k, block, sim.Corner("ss", "low", "low", 85, 1.62), reference)
     cold = ctia.loop_current(k, block, sim.Corner("ff", "high", "high", -40, 1.98), reference)
     assert cold < reference < hot
+
+
+# the crossing where the op bench once read 6.55 mA (design review C17)
+FAST_COLD_HIGH = sim.Corner("ff", "high", "high", -40, 1.98)
+
+
+@pytest.mark.parametrize("corner", [FAST_COLD_HIGH, "tt"])
+def test_supply_reading_against_the_currents_drawn_from_vdd(k, netlist, tmp_path, corner):
+    figures = sim.run(k, CASES / "ctia_supply.sp", [netlist], tmp_path, corner=corner, wanted=["drawn", "idd"])
+    assert figures["idd"] == pytest.approx(figures["drawn"], rel=0.02), figures
+    assert figures["idd"] < 4e-3

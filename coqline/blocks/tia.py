@@ -5,6 +5,7 @@ from types import SimpleNamespace
 
 import jinja2
 
+from coqline.layout import writable
 from coqline.prim import RequestError
 from coqline.blocks import trim
 from coqline.prim import res as resistors
@@ -64,7 +65,7 @@ class Ctia:
         return (self.trim.spice() if self.trim else "") + text
 
     def write(self, folder):
-        folder = Path(folder)
+        folder = writable(folder, ["ctia.spice"])
         text = self.spice()
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "ctia.spice").write_text(text)

@@ -21,6 +21,19 @@ class LayoutError(ValueError):
     pass
 
 
+def writable(folder, names=()):
+    """The folder as a Path, once nothing stands in the way of writing names into it: no part of its path may be a
+    file, and no name in it a folder. Called before anything is written, so a refused write leaves nothing."""
+    folder = Path(folder)
+    for part in (folder, *folder.parents):
+        if part.exists() and not part.is_dir():
+            raise LayoutError(f"{folder} can't be written: {part} is a file, not a folder")
+    for name in names:
+        if (folder / name).is_dir():
+            raise LayoutError(f"{folder / name} can't be written: it is a folder")
+    return folder
+
+
 @dataclass
 class Pin:
     name: str
@@ -101,11 +114,14 @@ class Cell:
         return {"cell": self.name, "kit": self.kit.name, "ports": self.ports, "pins": [asdict(pin) for pin in self.pins],
                 "devices": [asdict(device) for device in self.devices], "rings": self.rings, "record": self.record}
 
+    def outputs(self):
+        return [f"{self.name}.{kind}" for kind in ("gds", "spice", "json")]
+
     def write(self, folder):
-        folder = Path(folder)
+        folder = writable(folder, self.outputs())
         missing = [port for port in self.ports if port not in {pin.name for pin in self.pins}]
         if missing:
-            raise ValueError(f"{self.name}: ports without a pin: {' '.join(missing)}")
+            raise LayoutError(f"{self.name}: ports without a pin: {' '.join(missing)}")
         top = self.top()
         cells = unique_cells(top, self)
         folder.mkdir(parents=True, exist_ok=True)

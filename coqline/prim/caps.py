@@ -9,6 +9,12 @@ TOP_TRACK = 0.6
 BOTTOM_TRACK = 0.5
 TRUNK = 1.0
 TRUNK_SPACE = 0.4
+# sky130A's bounds on a request: a unit at most 30 um a side, the largest that the kit's own Magic generator of
+# cap_mim_m3_1 draws (its wmax and lmax), and an array whose unit pitches, dummies included, cover at most the
+# whole channel's area goal of 60,000 um2
+MOST_SIDE = 30.0
+MOST_AREA = 60000.0
+
 # on ihp-sg13g2, the plan-view gap between the topmetal1 and metal4 tracks of a row and the metal5 share of the cell
 TRACK_GAP = 1.0
 METAL5_SHARE = 0.5
@@ -100,6 +106,12 @@ def cap_array(k, unit_ff=250, groups=(1, 30), name=None):
     if "cap_cmim" in k.devices:
         return cmim_array(k, unit_ff, counts, name)
     side = unit_side(k, unit_ff)
+    if side > MOST_SIDE:
+        raise RequestError(f"a unit of {unit_ff:g} fF is {side:g} um wide, over the {MOST_SIDE:g} um that a "
+                           f"{MODEL} unit may take on {k.name}; use more units")
+    if sum(counts) * side ** 2 > MOST_AREA:
+        raise RequestError(f"{sum(counts)} units of {unit_ff:g} fF cover {sum(counts) * side ** 2:.6g} um2 of MIM, "
+                           f"over the {MOST_AREA:g} um2 that an array may take on {k.name}")
     models = passives.read(k, "tt")
     grid = placement(counts)
     nets = _nets(counts)
@@ -115,6 +127,10 @@ def cap_array(k, unit_ff=250, groups=(1, 30), name=None):
     bottom_pitch = BOTTOM_TRACK + 2 * k.rule("met2_space")
     top_first = k.rule("capm_enclose_via3") + k.rule("via3_size") / 2 + 0.01
     bottom_first = k.ceil(k.rule("met3_enclose_via2") + k.rule("via2_size") / 2)
+    area = len(grid) * len(grid[0]) * pitch_x * pitch_y
+    if area > MOST_AREA:
+        raise RequestError(f"{sum(counts)} units of {unit_ff:g} fF with their dummies take {area:.6g} um2, over the "
+                           f"{MOST_AREA:g} um2 that an array may take on {k.name}")
     most = max(len({line[c] for c in range(len(line))}) for line in grid)
     if top_first + (most - 1) * top_pitch > side - top_first or bottom_first + (most - 1) * bottom_pitch > plate_height - bottom_first:
         raise RequestError(f"a unit of {unit_ff} fF ({side} um) is too small for the tracks of {most} nets in a row; "
