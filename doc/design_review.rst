@@ -488,3 +488,13 @@ The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to 
      - serious
      - 20 kOhm of res_xhigh_po across the NMOS keeps SH on VB2 at any supply and takes 2 % off the NMOS's resistance. The benches keep their solver (source stepping, then the transient). coqline.sim also lost its 600 s limit on an ngspice run, which had ended a sizing run at ss_hot with a traceback; ngspice's own iteration counts bound a run.
      - The ac and noise benches at the CI corners in signoff run signoff/ctia_sky130.toml.
+   * - R4-6
+     - The op bench read 6.55 mA at ff, -40 C, 1.98 V with high R and C while the transistors on VDD carried about 3.57 mA.
+     - serious
+     - Traced to the operating point taken from ngspice's transient fallback, whose capacitor currents i(vdd) read too (C17); the benches read the supply from a short transient. At that crossing the reading now matches the currents drawn from VDD.
+     - tests/test_sizing.py: the supply reading against the sum of every current drawn from VDD in the same operating point, within 2 %, at that crossing and at tt.
+   * - R4-7
+     - cap_array(k, unit_ff=1e9) on sky130A drew a 225 MB GDS; a write into a path that is a file raised the system's error, and coqline prim --out DIR with DIR/pair a file wrote two cells before a traceback.
+     - minor
+     - A sky130A MIM unit is at most 30 um a side (the largest that the kit's own Magic generator of cap_mim_m3_1 draws) and an array's unit pitches, dummies included, at most 60,000 um2; both are refused with a RequestError naming the value, the second before placement where the units alone exceed it. Every cell's folder is checked before anything is written, and the CLI prints one line and exits 2.
+     - tests/test_caps.py (a unit just inside and just past 30 um, the largest odd count of 1 pF units drawn and the next refused, a huge unit and a huge count); tests/test_writes.py.
