@@ -228,6 +228,134 @@ is poor because the input PMOS's source is VDD while its gate follows IN (C13).
 
 .. image:: plots/ctia_pulse.svg
 
+Crossings
+---------
+
+``signoff/crossings/ctia_sky130.toml`` adds eight crossings to the project's configuration and its locked limits.
+It lies outside ``signoff/``'s top level, so CI does not run it. The table is from one run outside CI, on the
+schematic at the code that each bench's trim search found:
+
+    signoff sim signoff/crossings/ctia_sky130.toml op ac noise ratio --corner CROSSINGS --schematic --samples 0 -j 2
+    signoff sim signoff/crossings/ctia_sky130.toml op --corner CROSSINGS --schematic --samples 0 -j 4
+
+where CROSSINGS is ss_cold_low_rc,ss_cold_high_rc,ff_hot_low_rc,ff_hot_high_rc,ss_hot_low_rc,ff_cold_high_rc,
+sf_tt,fs_tt. The first run was stopped in its op bench, after its ac, noise and ratio benches had finished at all
+eight; the second ran the op bench alone and read the same supply, to the printed digits, at the three crossings
+that the first had reached. The charge, stability, pulse and psrr benches were not run at the crossings. The
+search ended inside the range (trim_end = 0) at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - trim code
+     - bandwidth (MHz)
+     - noise (nA)
+     - zt (kOhm)
+     - supply (mA)
+     - gain ratio
+   * - ss, -40 C, 1.62 V, low R and C
+     - 3
+     - 120.7
+     - 21.3
+     - 20.6
+     - 3.43
+     - 7.4
+   * - ss, -40 C, 1.62 V, high R and C
+     - 12
+     - 122.7
+     - 23.0
+     - 18.5
+     - 3.33
+     - 6.3
+   * - ff, 85 C, 1.62 V, low R and C
+     - 3
+     - 105.1
+     - 25.7
+     - 30.3
+     - 3.96
+     - 29.6
+   * - ff, 85 C, 1.62 V, high R and C
+     - 13
+     - 110.6
+     - 28.1
+     - 26.0
+     - 3.75
+     - 28.2
+   * - ss, 85 C, 1.62 V, low R and C
+     - 3
+     - 108.7
+     - 24.4
+     - 29.9
+     - 3.87
+     - 30.4
+   * - ff, -40 C, 1.98 V, high R and C
+     - 13
+     - 133.8
+     - 23.5
+     - 27.1
+     - 3.55
+     - 30.1
+   * - sf, 27 C, 1.8 V
+     - 8
+     - 122.0
+     - 24.0
+     - 25.8
+     - 3.65
+     - 30.5
+   * - fs, 27 C, 1.8 V
+     - 6
+     - 118.4
+     - 23.0
+     - 31.9
+     - 3.77
+     - 30.5
+
+Two rows miss at the crossings, and both are listed under release:crossings:
+
+* The gain ratio reads 6.3 and 7.4 at ss, -40 C and 1.62 V, against 27 to 33, because the group switch barely
+  conducts there (design review C16, R4-4).
+* The noise reads 28.1 nA at ff, 85 C, 1.62 V with high R and C. That is under the 30 nA of the noise row, but
+  over the project's 27 nA bench margin (noise_bench_margin).
+
+The supply reads 3.96 mA at ff, 85 C, 1.62 V with low R and C, under the 4 mA row but over the back end's 3.9 mA
+aim, and 3.87 mA at ss, 85 C with low R and C.
+
+Gain-mode switching
+-------------------
+
+A change of HG moves charge into IN through the group switch MSW (150 um, L = 0.15 um, gate on HGB). At tt, with
+the code held at 7, ``tests/cases/ctia_hg_step.sp`` lowers HG at 1 us and raises it again at 21 us, through
+``coqline.sim`` as the HG-edge test of the ctia runs it. The charge is read from PRE's step 20 ns after each edge on
+the new mode's feedback capacitance, and the settling times against 5 % of PRE's and OUT's baselines (0.77 V and
+0.70 V), read 10 ns before the edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - PRE's step (mV)
+     - charge into IN (fC)
+     - PRE back within 5 %
+     - OUT back within 5 %
+   * - HG low (to low gain)
+     - -23.8
+     - +184 (on 7.75 pF)
+     - never left
+     - 5.5 ns
+   * - HG high (to high gain)
+     - +340
+     - -85 (on 0.25 pF)
+     - 582 ns
+     - 11.9 ns
+
+MSW's gate capacitance while it conducts is 141 fF at tt, so its channel holds about 145 fC above IN. Turning on,
+all of it comes from IN, because the group joins IN through the switch; turning off, about half returns to IN. The
+readings are 27 % and 17 % above those hand figures, about what the overlap capacitance adds. In high gain PRE's
+step decays with R_F C_F (250 ns), so PRE takes 0.58 us to come back within 5 %, while OUT, behind C_H and R_H,
+is back in 12 ns. A pulse that arrives within about 0.6 us of a change to high gain sees PRE off its baseline by
+up to 0.34 V, which is most of PRE's swing, so the gain mode should be changed between shots.
+
 Sizing model
 ------------
 

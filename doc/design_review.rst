@@ -324,7 +324,7 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
      - VB2 is VSS on sky130A. A2 is a PMOS pair whose inputs sit at 0 V, R_H returns to the ground directly, and the divider's current is saved.
      - tests/test_ctia.py's common-mode test (DR1).
    * - C2
-     - The class-A output stage drives C_H, which makes it an integrator below the C_H-R_H corner, so the loop holds two integrators. |f Z_pre| peaked by 3.7 dB whatever the compensation capacitor.
+     - The class-A output stage drives C_H, which makes it an integrator below the C_H-R_H corner, so the loop holds two integrators. \|f Z_pre\| peaked by 3.7 dB whatever the compensation capacitor.
      - serious
      - A resistor in series with the indirect compensation capacitor puts a zero near the crossover (3 pF with 250 Ohm).
      - The stability_high_gain row (0.63 to 1.21 dB); the loop-gain test (72 to 76 degrees).
@@ -431,13 +431,13 @@ The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to 
    * - R4-5
      - The trim ended on code 0 or 15 at six of eight crossings and at ss_hot.
      - serious
-     - The pole pair's capacitance follows TRIM[3:0] (finding C8). Codes 7, 12 and 3 at the CI corners. The crossings are not run again yet.
-     - tests/test_ctia.py's search at each CI corner; the crossings study of the next issue.
+     - The pole pair's capacitance follows TRIM[3:0] (finding C8). Codes 7, 12 and 3 at the CI corners, and the search ends inside the range at all eight crossings of the crossings run (codes 3 to 13).
+     - tests/test_ctia.py's search at each CI corner; the crossings run in "Crossings" of "Charge amplifier (ctia)".
    * - R5-1
      - A T/R tail peaks at ss, 85 C with low R and C.
      - serious
-     - The tail is 0.61 mA at tt, sized so that the supply reads 3.87 mA there (a short transient after the operating point, run through coqline.sim), against 3.71 mA at tt.
-     - The supply row at the CI corners; the crossings configuration of the next issue.
+     - The tail is 0.61 mA at tt, sized so that the supply reads 3.87 mA there, against 3.71 mA at tt. The crossings run reads the same 3.87 mA there and 3.96 mA at ff, 85 C, 1.62 V with low R and C, the most of its eight crossings, under the 4 mA row.
+     - The supply row at the CI corners; the crossings run in "Crossings" of "Charge amplifier (ctia)".
    * - R5-2
      - OUT's linear swing must reach 0.45 V at every corner.
      - serious
@@ -498,3 +498,13 @@ The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to 
      - minor
      - A sky130A MIM unit is at most 30 um a side (the largest that the kit's own Magic generator of cap_mim_m3_1 draws) and an array's unit pitches, dummies included, at most 60,000 um2; both are refused with a RequestError naming the value, the second before placement where the units alone exceed it. Every cell's folder is checked before anything is written, and the CLI prints one line and exits 2.
      - tests/test_caps.py (a unit just inside and just past 30 um, the largest odd count of 1 pF units drawn and the next refused, a huge unit and a huge count); tests/test_writes.py.
+   * - R4-4
+     - The group switch MSW barely conducts at ss, -40 C and 1.62 V (V_GS 0.80 V against V_TH 0.91 V with the body effect), so the gain ratio reads 6.2 there (finding C16).
+     - serious
+     - None yet. A body tied to the switch's source takes the body effect off V_TH, which a hand estimate (body coefficient 0.4 V^0.5) puts near 0.77 V there, only 30 mV under V_GS, so it would need a gate boosted above VDD as well; neither was simulated or drawn. The crossing stays under release:crossings.
+     - The crossings run in "Crossings" of "Charge amplifier (ctia)" (the gain ratio at ss, -40 C, 1.62 V).
+   * - R5-4
+     - A complementary switch does not help at ss, -40 C, 1.62 V: the PMOS sees 0.82 V of V_SG against a cold, body-biased threshold near 0.9 V.
+     - serious
+     - None yet, as R4-4.
+     - As R4-4.

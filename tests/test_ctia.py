@@ -1,5 +1,6 @@
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy
 import pytest
 
 from coqline import sim
@@ -283,3 +284,42 @@ def test_push_pull_stage_carries_10_ua_at_ff_cold(k, netlist, tmp_path):
     assert abs(figures["error_pct"]) <= 5, (
         f"10 uA reads {figures['error_pct']:+.2f} % from the line through 100 nA, {figures['swing_v']:.3f} V at OUT, "
         f"code {figures['trim_code']:.0f}")
+
+
+HELD_MID = [ROOT / "benches/ctia/trim_sky130.spice", ROOT / "benches/ctia/trim_hold_mid.spice"]
+LOW_GROUP_FARADS = 31 * 0.25e-12
+
+
+def hg_steps(folder):
+    """For each HG edge of ctia_hg_step.sp: PRE's step 20 ns after it (V), and the times (s) after which PRE and OUT
+    stay within 5 % of their baselines, read 10 ns before the edge."""
+    data = numpy.loadtxt(folder / "hg_step.txt")
+    times, pre, out = data[:, 0], data[:, 1], data[:, 3]
+    found = {}
+    for name, edge in (("to_low", 1e-6), ("to_high", 21e-6)):
+        inside = (times > edge) & (times < edge + 19e-6)
+        steps = {}
+        for label, wave in (("pre", pre), ("out", out)):
+            base = numpy.interp(edge - 10e-9, times, wave)
+            outside = numpy.flatnonzero(numpy.abs(wave[inside] - base) > 0.05 * base)
+            steps[label] = times[inside][outside[-1]] - edge if len(outside) else 0.0
+        step = numpy.interp(edge + 20e-9, times, pre) - numpy.interp(edge - 10e-9, times, pre)
+        found[name] = (step, steps["pre"], steps["out"])
+    return found
+
+
+def test_hg_edges_put_the_switch_channel_charge_into_in(k, netlist, tmp_path):
+    """The charge into IN, read from PRE's step on the feedback capacitance of the new mode, against a hand
+    estimate from MSW's gate capacitance while it conducts, times its gate swing above IN (0.77 V at tt): turning
+    on, the whole channel charge comes from IN (the group joins IN through the switch); turning off, half of it
+    returns there. Both within 40 %, and each edge settles: OUT within 5 % of its baseline in 50 ns, PRE in 1 us."""
+    figures = sim.run(k, CASES / "ctia_hg_step.sp", [netlist, *HELD_MID], tmp_path, replace=ROOTED,
+                      wanted=["msw_cgg"])
+    steps = hg_steps(tmp_path)
+    gate = figures["msw_cgg"] * (1.8 - 0.77)
+    into_low = -LOW_GROUP_FARADS * steps["to_low"][0]
+    into_high = -0.25e-12 * steps["to_high"][0]
+    assert into_low == pytest.approx(gate, rel=0.4), steps
+    assert into_high == pytest.approx(-gate / 2, rel=0.4), steps
+    for name in steps:
+        assert steps[name][2] < 50e-9 and steps[name][1] < 1e-6, steps

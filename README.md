@@ -24,6 +24,10 @@ schematic, `signoff run signoff/prim_sg13g2.toml` that of the ihp-sg13g2 primiti
 guard-ring check on the ringed cells. They use the cells that `make prim` drew and draw them again only when a
 source has changed.
 
+`signoff/crossings/ctia_sky130.toml` is the ctia's configuration with eight corner crossings added (slow and cold,
+fast and hot at low supply, the passives against the transistors). It lies outside `signoff/`'s top level, so CI
+does not run it; the section "Crossings" of "Charge amplifier (ctia)" gives its table and the command that made it.
+
 `make KIT=ihp-sg13g2 klayout-lvs` runs the kit's own KLayout LVS deck (`run_lvs.py --run_mode=deep`) on every
 ihp-sg13g2 primitive, two cells at a time, as a second check beside signoff's Magic and netgen. Each cell's netlist
 is first rewritten into the form the deck reads, and each run is left in `build/ihp-sg13g2/klayout-lvs/CELL/`. A cell
