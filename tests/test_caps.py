@@ -129,7 +129,8 @@ def test_huge_unit_is_refused_before_drawing(k):
 
 
 def test_array_area_bound_just_inside_and_just_past(k):
-    """The largest odd count of 1 pF units that is drawn covers at most the bound, and two more are refused."""
+    """The largest odd count of 1 pF units that is drawn, found by bisection, and the next odd count refused on the
+    area bound; the drawn array's outline covers more than half the bound, so the bound is not far off."""
     def drawn(count):
         try:
             return prim.cap_array(k, unit_ff=1000, groups=(count,))
@@ -146,8 +147,8 @@ def test_array_area_bound_just_inside_and_just_past(k):
         else:
             low = middle
     cell = drawn(low)
-    box = cell.gds.bounding_box()
     assert cell is not None and drawn(low + 2) is None
+    box = cell.gds.bounding_box()
     assert (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]) > 0.5 * caps.MOST_AREA
 
 
