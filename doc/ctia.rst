@@ -27,7 +27,9 @@ Ports
      - function
    * - IN
      - input
-     - detector current; current into IN gives a positive pulse on OUT
+     - detector current; current into IN gives a positive pulse on OUT. A steady current into IN (dark current
+       and background light) flows through R_F and lowers PRE from its 0.77 V by R_F times that current, 1 V per
+       uA, so it must stay well under 0.77 uA.
    * - OUT
      - output
      - shaped pulse on its baseline (about 0.7 V on sky130A), drives 0.5 pF
@@ -39,7 +41,9 @@ Ports
      - static trim code of tau_H, set once per part at test; code 7 is nominal and code 0 the slowest
    * - IBIAS
      - input
-     - 10 uA reference current into the block
+     - 10 uA reference current into the block. Every bias current except A2's constant-gm tail is mirrored from
+       it, so the supply current scales with IBIAS. The supply row is met at the CI corners with 10 uA (3.71 mA
+       at tt).
    * - VDD, VSS
      - supply
      - 1.8 V on sky130A
@@ -170,8 +174,10 @@ tt read 30.35 to 30.68 in the same run.
 Every row that these benches measure is met on the schematic at every CI corner, and the trim search ends inside
 its range at all three. The supply is read from a short transient after the operating point, because an operating
 point that ngspice takes from its transient fallback keeps the capacitors' currents of the transient's last step
-(design review C17). At ss, 85 C with low R and C, where A2's constant-gm tail peaks, the supply reads 3.87 mA (a
-run of the op deck at that crossing through ``coqline.sim``, not a signoff run).
+(design review C17). At ss, 85 C with low R and C the supply reads 3.87 mA (a run of the op deck at that crossing
+through ``coqline.sim``, not a signoff run). The supply rises with temperature and supply voltage, and the supply
+row misses at ff, 85 C, 1.98 V with low R and C, a crossing outside the CI corners and outside the crossings run
+(listed under release:crossings).
 
 Pulse figures
 -------------
@@ -203,7 +209,7 @@ switching HG without a reset. The figures are from ``signoff run signoff/ctia_sk
    * - linear range, low gain (uA)
      - at least 300
      - 155
-     - 338
+     - under 300
      - 184
    * - recovery at the largest linear input (ns)
      - at most 20
@@ -217,11 +223,14 @@ switching HG without a reset. The figures are from ``signoff run signoff/ctia_sk
      - -8.5
 
 The high-gain range is met at tt and ss_hot. At ff_cold 10 uA lies 5.1 % under the line (the pulse bench's trial
-there), because A2's pair is deepest in weak inversion at -40 C, and more A2 current would break the supply at ss,
-85 C with low R and C. R_H's NMOS lowered the transimpedance at ff_cold from 31.1 to 29.5 kOhm but left the range
-at 8.4 uA. This was the third recorded attempt (design review C11), so the row is listed
-as out of reach with these figures. In low gain A1's 0.3 mA class-A sink slews before 300 uA. The supply rejection
-is poor because the input PMOS's source is VDD while its gate follows IN (C13).
+there), because A2's pair is deepest in weak inversion at -40 C, and more A2 current would raise the supply, whose
+row already misses at ff, 85 C, 1.98 V with low R and C. R_H's NMOS lowered the transimpedance at ff_cold from 31.1
+to 29.5 kOhm but left the range at 8.4 uA. This was the third recorded attempt (design review C11), so the row is
+listed as out of reach with these figures. These are the CI corners' figures, and the range misses further at the
+hot crossings with low R and C. In low gain A1's 0.3 mA class-A sink slews before 300 uA. At ss_hot the response
+leaves the 5 % band below 300 uA and comes back into it above 300 uA, where the search stopped at 338 uA, so the
+low-gain row misses at all three corners. The supply rejection is poor because the input PMOS's source is VDD while
+its gate follows IN (C13).
 
 ``python doc/plots/ctia_pulse.py`` writes ``doc/plots/ctia_pulse.svg``: OUT at tt and code 7 for a 5 ns pulse of
 10 uA in high gain and of 300 uA in low gain, the two ranges that the rows ask for, so both show their compression.
@@ -241,7 +250,7 @@ schematic at the code that each bench's trim search found:
 where CROSSINGS is ss_cold_low_rc,ss_cold_high_rc,ff_hot_low_rc,ff_hot_high_rc,ss_hot_low_rc,ff_cold_high_rc,
 sf_tt,fs_tt. The first run was stopped in its op bench, after its ac, noise and ratio benches had finished at all
 eight; the second ran the op bench alone and read the same supply, to the printed digits, at the three crossings
-that the first had reached. The charge, stability, pulse and psrr benches were not run at the crossings. The
+that the first had reached. The charge, stability, pulse and psrr benches were not part of this run. The
 search ended inside the range (trim_end = 0) at every crossing.
 
 .. list-table::
@@ -311,7 +320,7 @@ search ended inside the range (trim_end = 0) at every crossing.
      - 3.77
      - 30.5
 
-Two rows miss at the crossings, and both are listed under release:crossings:
+Of the rows that this run measured, two miss at the crossings, and both are listed under release:crossings:
 
 * The gain ratio reads 6.3 and 7.4 at ss, -40 C and 1.62 V, against 27 to 33, because the group switch barely
   conducts there (design review C16, R4-4).
@@ -319,7 +328,10 @@ Two rows miss at the crossings, and both are listed under release:crossings:
   over the project's 27 nA bench margin (noise_bench_margin).
 
 The supply reads 3.96 mA at ff, 85 C, 1.62 V with low R and C, under the 4 mA row but over the back end's 3.9 mA
-aim, and 3.87 mA at ss, 85 C with low R and C.
+aim, and 3.87 mA at ss, 85 C with low R and C. The supply rises with temperature and supply voltage, and the
+supply row misses at ff, 85 C, 1.98 V with low R and C, a crossing outside these eight. The high-gain linear
+range, which this run did not measure, misses further at the hot crossings with low R and C than at the CI
+corners. Both are listed under release:crossings.
 
 Gain-mode switching
 -------------------

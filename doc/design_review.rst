@@ -371,7 +371,7 @@ Simulating the ctia schematic over the CI corners, with a loop-gain test, a sizi
    * - C11
      - The linear ranges read 2.5 uA in high gain and 77.5 uA in low gain against 10 and 300 uA. In high gain PRE and SH stay linear and OUT compresses: the pole-pair stage's pull-up must carry RO's current as OUT rises, so MO1's current and the stage's loop gain fall (28 % at 10 uA), and the weak-inversion A2 pair adds about 2 % (1.6 % at tt and 2.5 % at ff_cold for 40 mV in a DC sweep of the pair). In low gain A1's class-A output sink of 0.3 mA slews first: PRE must sink 300 uA through C_F and 77 uA into C_H, and reads 18 % high at 300 uA.
      - serious
-     - Third attempt, on the schematic: A2 on a constant-gm tail (0.61 mA at tt), a push-pull pole-pair stage (MO2's gate AC-coupled from N1) and RO of 1.33 kOhm. signoff run signoff/ctia_sky130.toml reads 10.9, 11.9 and 8.4 uA in high gain at tt, ss_hot and ff_cold, and 155 and 338 uA in low gain at tt and ss_hot. At ff_cold 10 uA lies 6 % under the line, because the pair is deepest in weak inversion at -40 C and the transimpedance is highest there (31 kOhm; 29.5 kOhm with R_H's NMOS of C22, which left the range at 8.4 uA). More A2 current would move it, but the supply at ss, 85 C with low R and C already reads 3.87 mA. With three attempts recorded, both rows are listed as out of reach with these figures. The low-gain range still waits for the class-AB A1 with its compensation redone (next issue). The first two studies: the first tried more pull-up current, a class-AB pull-up, a narrower A2 pair and a 0.5 to 0.8 mA output sink (best 8.4 uA and 310 uA at tt, 2.5 uA at ss_hot, with 31.5 to 34.2 nA). The second made A1's output stage class-AB and the pole pair push-pull with A2 at 0.9 mA, which met both ranges at 30.8 nA and 3.98 mA.
+     - Third attempt, on the schematic: A2 on a constant-gm tail (0.61 mA at tt), a push-pull pole-pair stage (MO2's gate AC-coupled from N1) and RO of 1.33 kOhm. signoff run signoff/ctia_sky130.toml reads 10.9, 11.9 and 8.4 uA in high gain at tt, ss_hot and ff_cold, and 155 uA in low gain at tt. At ss_hot the low-gain response leaves the 5 % band below 300 uA and comes back into it above 300 uA, where the pulse bench's search stopped at 338 uA, so low gain misses there too. At ff_cold 10 uA lies 6 % under the line, because the pair is deepest in weak inversion at -40 C and the transimpedance is highest there (31 kOhm; 29.5 kOhm with R_H's NMOS of C22, which left the range at 8.4 uA). More A2 current would move it, but the supply row already misses at ff, 85 C, 1.98 V with low R and C (R5-1). With three attempts recorded, both rows are listed as out of reach with these figures. The low-gain range still waits for the class-AB A1 with its compensation redone (next issue). The first two studies: the first tried more pull-up current, a class-AB pull-up, a narrower A2 pair and a 0.5 to 0.8 mA output sink (best 8.4 uA and 310 uA at tt, 2.5 uA at ss_hot, with 31.5 to 34.2 nA). The second made A1's output stage class-AB and the pole pair push-pull with A2 at 0.9 mA, which met both ranges at 30.8 nA and 3.98 mA.
      - The linear_input_high_gain and linear_input_low_gain rows, listed as out of reach; tests/test_ctia.py's push-pull test at ff_cold, a listed miss (strict xfail).
    * - C12
      - In 8 of 20 mismatch samples at tt the ratio bench's operating point was lost after the trim search's reset: 4 runs aborted with ngspice's timestep too small and 4 read nonsense. Source stepping stalls near 70 % of the supply, where the bias servo leaves its rail, and the transient that then sets the operating point took 100 ns steps, in which newton put over 20 V across RO's body segments, where res_xhigh_po's voltage coefficient turns the body negative (-85 Ohm in one sample), and stayed there. A probe of the ratio bench's start on seeds 1 to 60 in both gain modes lost 16 of 120 runs at that step, 3 at 50 ns, 2 with the Gear method at 100 ns, and none at 30 ns or 10 ns at tt, nor at 30 ns at ss_hot and ff_cold. Power-up with supply ramps of 200 ns to 200 us, and VB1 forced to either rail for 5 us, returned every failing sample to the same operating point, so the circuit has no second state.
@@ -434,10 +434,10 @@ The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to 
      - The pole pair's capacitance follows TRIM[3:0] (finding C8). Codes 7, 12 and 3 at the CI corners, and the search ends inside the range at all eight crossings of the crossings run (codes 3 to 13).
      - tests/test_ctia.py's search at each CI corner; the crossings run in "Crossings" of "Charge amplifier (ctia)".
    * - R5-1
-     - A T/R tail peaks at ss, 85 C with low R and C.
+     - A T/R tail raises the supply at 85 C with low R, and the supply also rises with VDD, so the supply row misses at ff, 85 C, 1.98 V with low R and C.
      - serious
-     - The tail is 0.61 mA at tt, sized so that the supply reads 3.87 mA there, against 3.71 mA at tt. The crossings run reads the same 3.87 mA there and 3.96 mA at ff, 85 C, 1.62 V with low R and C, the most of its eight crossings, under the 4 mA row.
-     - The supply row at the CI corners; the crossings run in "Crossings" of "Charge amplifier (ctia)".
+     - None yet at that crossing. The tail is 0.61 mA at tt, which gives 3.71 mA at tt and 3.87 mA at ss, 85 C with low R and C. The crossings run reads 3.96 mA at ff, 85 C, 1.62 V with low R and C, the most of its eight crossings, which leave out ff, 85 C, 1.98 V.
+     - The supply row at the CI corners; the crossings run in "Crossings" of "Charge amplifier (ctia)"; release:crossings on the pending list.
    * - R5-2
      - OUT's linear swing must reach 0.45 V at every corner.
      - serious
@@ -488,6 +488,11 @@ The back end was redrawn against the plan's review of it (R4-1 to R4-5, R5-1 to 
      - serious
      - 20 kOhm of res_xhigh_po across the NMOS keeps SH on VB2 at any supply and takes 2 % off the NMOS's resistance. The benches keep their solver (source stepping, then the transient). coqline.sim also lost its 600 s limit on an ngspice run, which had ended a sizing run at ss_hot with a traceback; ngspice's own iteration counts bound a run.
      - The ac and noise benches at the CI corners in signoff run signoff/ctia_sky130.toml.
+   * - C24
+     - The pulse bench's search assumes the error grows with the input, so at ss_hot in low gain, where the response re-enters the 5 % band above 300 uA, it read 338 uA.
+     - serious
+     - None yet.
+     - linear_input_low_gain's pending line.
    * - R4-6
      - The op bench read 6.55 mA at ff, -40 C, 1.98 V with high R and C while the transistors on VDD carried about 3.57 mA.
      - serious
